@@ -1,0 +1,203 @@
+// Start-up calibration of the prefilter cutoff. After reset the replica
+// oscillator is enabled and, once it has run for 16 cycles, a successive-
+// approximation search sets one code bit per 32-cycle window of clk from the MSB,
+// keeping a bit while the replica gives fewer edges than TARGET plus half a code
+// step. The osc edges are counted on both osc edges in the osc domain, and the
+// code, cal_done and cal_error hold from cycle 232 after reset release.
+
+`timescale 1ns / 1ps
+
+module cal_ctrl #(
+    parameter int TARGET = 176,        // edges per window at the best code
+    parameter int HALF_STEP_Q8 = 323   // half a code step in 1/256 edge (1.26)
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       osc,
+    output logic [5:0] code,
+    output logic       osc_en,
+    output logic       cal_done,
+    output logic       cal_error
+);
+
+    localparam int COUNT_BITS = 9;
+    localparam int SUM_BITS = COUNT_BITS + 1;
+    localparam logic [SUM_BITS+7:0] THRESHOLD_Q8 = TARGET * 256 + HALF_STEP_Q8;
+    localparam logic [SUM_BITS:0] TARGET_WIDE = TARGET;
+    localparam logic [5:0] REST_CODE = 6'd32;
+
+    // Schedule in clk cycles after reset release. The two cycles of the reset
+    // synchronizer count towards the start-up wait.
+    localparam int SYNC_CYCLES = 2;
+    localparam int WAIT_CYCLES = 16;
+    localparam int SETTLE_CYCLES = 2;
+    localparam int WINDOW_CYCLES = 32;
+    localparam int STEP_CYCLES = 36;
+    localparam int WINDOW_OPEN = SETTLE_CYCLES;
+    localparam int WINDOW_CLOSE = SETTLE_CYCLES + WINDOW_CYCLES;
+    localparam int CAPTURE = WINDOW_CLOSE + 1;
+
+    typedef enum logic [1:0] {WAIT, SEARCH, DONE} state_t;
+
+    // Reset synchronizer
+    logic [1:0] reset_sync;
+    logic rst_sync_n;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            reset_sync <= 2'b00;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
+
+    assign rst_sync_n = reset_sync[1];
+
+    // Sequencer
+    state_t state, state_next;
+    logic [5:0] phase, phase_next;
+    logic [2:0] step;
+    logic window, clear;
+
+    always_comb begin
+        state_next = state;
+        phase_next = phase + 6'd1;
+        case (state)
+            WAIT:
+                if (phase == 6'(WAIT_CYCLES - 1)) begin
+                    state_next = SEARCH;
+                    phase_next = 6'd0;
+                end
+            SEARCH:
+                if (phase == 6'(STEP_CYCLES - 1)) begin
+                    phase_next = 6'd0;
+                    if (step == 3'd5)
+                        state_next = DONE;
+                end
+            default:
+                phase_next = phase;
+        endcase
+    end
+
+    always_ff @(posedge clk or negedge rst_sync_n)
+        if (!rst_sync_n) begin
+            state <= WAIT;
+            phase <= 6'(SYNC_CYCLES);
+            step <= 3'd0;
+            window <= 1'b0;
+            clear <= 1'b1;
+        end else begin
+            state <= state_next;
+            phase <= phase_next;
+            if (state == SEARCH && phase == 6'(STEP_CYCLES - 1))
+                step <= step + 3'd1;
+            window <= state_next == SEARCH && phase_next >= 6'(WINDOW_OPEN)
+                      && phase_next < 6'(WINDOW_CLOSE);
+            clear <= state_next != SEARCH || phase_next < 6'(WINDOW_OPEN);
+        end
+
+    // Edge counters in the osc domain
+    logic rise_sync, rise_window;
+    logic fall_sync, fall_window;
+    logic [COUNT_BITS-1:0] rise_count, rise_gray;
+    logic [COUNT_BITS-1:0] fall_count, fall_gray;
+
+    function automatic logic [COUNT_BITS-1:0] increment(input logic [COUNT_BITS-1:0] value);
+        return &value ? value : value + 1'b1;
+    endfunction
+
+    function automatic logic [COUNT_BITS-1:0] to_gray(input logic [COUNT_BITS-1:0] value);
+        return value ^ (value >> 1);
+    endfunction
+
+    function automatic logic [COUNT_BITS-1:0] from_gray(input logic [COUNT_BITS-1:0] gray);
+        logic [COUNT_BITS-1:0] value;
+        value[COUNT_BITS-1] = gray[COUNT_BITS-1];
+        for (int i = COUNT_BITS - 2; i >= 0; i--)
+            value[i] = value[i+1] ^ gray[i];
+        return value;
+    endfunction
+
+    always_ff @(posedge osc or posedge clear)
+        if (clear) begin
+            rise_sync <= 1'b0;
+            rise_window <= 1'b0;
+            rise_count <= '0;
+            rise_gray <= '0;
+        end else begin
+            rise_sync <= window;
+            rise_window <= rise_sync;
+            if (rise_window) begin
+                rise_count <= increment(rise_count);
+                rise_gray <= to_gray(increment(rise_count));
+            end
+        end
+
+    always_ff @(negedge osc or posedge clear)
+        if (clear) begin
+            fall_sync <= 1'b0;
+            fall_window <= 1'b0;
+            fall_count <= '0;
+            fall_gray <= '0;
+        end else begin
+            fall_sync <= window;
+            fall_window <= fall_sync;
+            if (fall_window) begin
+                fall_count <= increment(fall_count);
+                fall_gray <= to_gray(increment(fall_count));
+            end
+        end
+
+    // Count transfer
+    // The Gray counts are sampled one clk cycle after the window closes, when a
+    // live oscillator has stopped counting, and the decision register gives the
+    // sample a full cycle to resolve. Gray coding limits a late edge to one count.
+    logic [COUNT_BITS-1:0] rise_sample, fall_sample;
+    logic [SUM_BITS-1:0] edges;
+    logic keep, too_few;
+
+    always_ff @(posedge clk or negedge rst_sync_n)
+        if (!rst_sync_n) begin
+            rise_sample <= '0;
+            fall_sample <= '0;
+        end else if (state == SEARCH && phase_next == 6'(CAPTURE)) begin
+            rise_sample <= rise_gray;
+            fall_sample <= fall_gray;
+        end
+
+    assign edges = SUM_BITS'(from_gray(rise_sample)) + SUM_BITS'(from_gray(fall_sample));
+    assign keep = {edges, 8'd0} < THRESHOLD_Q8;
+    assign too_few = {edges, 1'b0} < TARGET_WIDE;
+
+    // Search and result
+    logic low_seen;
+    logic [5:0] trial, code_next;
+
+    assign trial = 6'b100000 >> step;
+    assign code_next = (keep ? code : code & ~trial) | (trial >> 1);
+
+    // Take osc_en out of reset on rst_n itself so that the replica runs through
+    // the whole wait. A release close to a clk edge only delays it by a cycle.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            osc_en <= 1'b0;
+        else
+            osc_en <= state_next != DONE;
+
+    always_ff @(posedge clk or negedge rst_sync_n)
+        if (!rst_sync_n) begin
+            code <= REST_CODE;
+            cal_done <= 1'b0;
+            cal_error <= 1'b0;
+            low_seen <= 1'b0;
+        end else begin
+            if (state == SEARCH && phase == 6'(STEP_CYCLES - 1)) begin
+                code <= code_next;
+                low_seen <= low_seen | too_few;
+                if (state_next == DONE) begin
+                    cal_done <= 1'b1;
+                    cal_error <= low_seen | too_few
+                                 | code_next == 6'd0 | code_next == 6'd63;
+                end
+            end
+        end
+
+endmodule
