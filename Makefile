@@ -2,11 +2,11 @@
 
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := splitter integrator expander ptat dac bias replica interface
+CELLS := ptat dac bias
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 RTL := rtl/cal_ctrl.sv rtl/cal_ctrl_cosim.sv
 
-.PHONY: all cells rtl test pytest signoff system clean
+.PHONY: all cells rtl test pytest signoff startup logic clean
 
 all: cells rtl
 
@@ -36,8 +36,15 @@ signoff: all
 
 test: pytest signoff
 
-system: all
-	signoff sim signoff/prefilter.toml system --corner tt
+startup: all
+	signoff sim signoff/prefilter.toml startup --corner tt
+
+logic:
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o build/rtl/cal_ctrl_tb rtl/cal_ctrl.sv rtl/tb/cal_ctrl_tb.sv
+	vvp -n build/rtl/cal_ctrl_tb | tail -n 2
+	iverilog -g2012 -Wall -o build/rtl/cal_ctrl_reset_tb rtl/cal_ctrl.sv rtl/tb/cal_ctrl_reset_tb.sv
+	vvp -n build/rtl/cal_ctrl_reset_tb | tail -n 1
 
 clean:
 	rm -rf build

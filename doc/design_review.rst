@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work by reading and hand calculation, and
 each finding below changed it. A second reading of the plan added R15 and R16.
 For every finding the table names the test or run that covers it and where
-that stands today. A finding whose test needs the model, the mismatch runs or
-a drawn layout is open and listed in ``signoff/pending``.
+that stands today. The system, offset, vce, loop and supply benches are not built
+yet, so where the table names one of them it is the planned test, and the row
+stands open in ``signoff/pending``. Only the startup bench runs in CI today.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +25,7 @@ a drawn layout is open and listed in ``signoff/pending``.
      - Columns swapped and the formula corrected before sizing.
      - ``.ac`` of the chain in the system bench (fc and gd rows). A fit of
        f0 and Q per section at tt is not built yet (pending
-       ``review:R1``).
+       ``review-R1``).
    * - R2
      - A truncating search with one edge in 88 as large as a code step
        ended 2 LSB from the best code in about 6% of window phases.
@@ -41,7 +42,7 @@ a drawn layout is open and listed in ``signoff/pending``.
      - The output pole is part of the designed response, with its spread
        held to ±0.5%.
      - fc row at every corner. The ``.ac`` with and without the 1 pF load
-       is not built yet (pending ``review:R3``).
+       is not built yet (pending ``review-R3``).
    * - R4
      - Reset-switch charge injection of 10 to 17 mV against a 96 to 165 mV
        threshold moved the replica against the filter by 6% over
@@ -51,14 +52,14 @@ a drawn layout is open and listed in ``signoff/pending``.
        switch, injection under 1% of the threshold.
      - Replica and chain at one fixed code at slow_cold, slow and fast,
        fc over replica frequency within 1%. Not built yet (pending
-       ``review:R4``).
+       ``review-R4``).
    * - R5
      - Comparator and reset driver on the code-scaled I_o gave 3.7% of
        delay spread against 1%.
      - medium
      - Fixed current (icomp) for the comparator and reset driver.
      - Replica bench at a forced code at every corner printing
-       (delay + reset)/period. Not built yet (pending ``review:R5``).
+       (delay + reset)/period. Not built yet (pending ``review-R5``).
    * - R6
      - One npn13G2 per side puts the threshold at 2 to 5% sigma and the
        expander alone at 8 mV of 3σ offset, because every instance gets a
@@ -74,14 +75,14 @@ a drawn layout is open and listed in ``signoff/pending``.
      - high
      - PTAT resistor of rppd with about 7% rhigh in series.
      - Calibrate at -40 °C and run ``.ac`` at 125 °C with the code held, and
-       the reverse. Not built yet (pending ``review:R7``).
+       the reverse. Not built yet (pending ``review-R7``).
    * - R8
      - The input common mode was not tied to the splitter's virtual ground,
        so 160 to 250 µA of DC flowed per side.
      - high
      - Common-mode loop in the splitter, input range 1.1 to 1.3 V.
      - splitter_cm_pm row (loop bench). The system bench at an input common
-       mode of 1.1 and 1.3 V is not built yet (pending ``review:R8``).
+       mode of 1.1 and 1.3 V is not built yet (pending ``review-R8``).
    * - R9
      - The constant-product loop gain grows 2.5 times at the signal peaks,
        so 45° at idle falls to about 35°.
@@ -104,7 +105,7 @@ a drawn layout is open and listed in ``signoff/pending``.
        corner.
      - function_tt and function rows. The crossing run of the interface at
        vdd 3.6 V with vddd 1.08 V is not built yet (pending
-       ``review:R11``).
+       ``review-R11``).
    * - R12
      - PTAT start-up equal to the reset hold let a dead replica drive the
        code to 63 with no flag.
@@ -146,4 +147,4 @@ a drawn layout is open and listed in ``signoff/pending``.
        they are drawn, and the gd row is taken on the chain with their
        extracted netlists.
      - Not built yet: gd stays pending until the extracted chain exists
-       (``prefilter:spec:gd`` and ``review:R16``).
+       (``prefilter:spec:gd`` and ``review-R16``).

@@ -8,7 +8,7 @@ module cal_ctrl_reset_tb;
 
     logic clk = 1'b0;
     logic clk_run = 1'b1;
-    logic rst_n = 1'b0;
+    logic rst_n;
     logic osc = 1'b0;
     logic [5:0] code;
     logic osc_en, cal_done, cal_error;
@@ -62,6 +62,7 @@ module cal_ctrl_reset_tb;
     end
 
     initial begin
+        rst_n = 1'b0;
         #0.01 check_reset_values("at power-up in reset");
 
         // Full calibration

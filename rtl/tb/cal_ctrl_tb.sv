@@ -16,7 +16,7 @@ module cal_ctrl_tb;
     typedef enum int {NORMAL, STUCK_LOW, STUCK_HIGH, LATE_START, DIES} mode_t;
 
     logic clk = 1'b0;
-    logic rst_n = 1'b0;
+    logic rst_n;
     logic osc = 1'b0;
     logic [5:0] code;
     logic osc_en, cal_done, cal_error;

@@ -24,7 +24,22 @@ the same capacitor type against a 20 MHz reference.
 
 ## Results
 
-RESULTS_TABLE
+The project is at its first cut. Only the bias and reference cells (ptat, dac,
+bias) are schematics in the library, and only the startup row is judged by
+signoff. Every other row, cell and planted fault is open in `signoff/pending`,
+and the signal path and replica exist as unverified drafts in `drafts/`.
+
+| Figure | Value | Limit | Source and run |
+|---|---|---|---|
+| PTAT start-up, worst of 1 µs ramp, 1 ms ramp and zero current | 0.34 µs | 5 µs | schematic, `signoff run`, startup bench, every corner at -40 and 125 °C |
+| DAC current at codes 0, 28, 63 (10 µA reference) | 12.05, 20.07, 30.09 µA | 0.6, 1.0, 1.5 × 20 µA | schematic, dac_dc deck at tt, outside CI |
+| DAC steps | 0.997 to 1.001 LSB, monotonic | monotonic | same run |
+| PTAT drift of I/T against 27 °C | -0.14% at -40 °C, -0.22% at 125 °C | | schematic, ptat_dc deck at tt, outside CI |
+| ptat, dac and bias supply current | 146 µA | 200 µA | schematic, bias_op deck at tt, outside CI |
+| cal_ctrl: cycles from reset release to cal_done | 232 | 256 | Icarus testbench, 41 cases, 0 failures, outside signoff |
+| cal_ctrl: unknown outputs after reset | 0 | 0 | Icarus reset test, outside signoff |
+
+CI wall time and bench CPU times: CI_TIMES
 
 ## Running it
 
@@ -35,10 +50,10 @@ against the specification's limits. Only `SIGNOFF PASS`, the last line of a
 `signoff run`, is signed off. `SIGNOFF OPEN` means that everything that failed
 is on the open list in `signoff/pending`.
 
-Build the netlists and the logic, then run the main job, the system bench at the
-typical corner:
+Build the netlists and the logic, then run the main job at the typical corner.
+Until the system bench is built, that job is the startup bench:
 
-    make all system
+    make all startup
 
 Run the tests, as CI does (pytest, then `signoff run` on every configuration in
 `signoff/`):
@@ -46,7 +61,8 @@ Run the tests, as CI does (pytest, then `signoff run` on every configuration in
     make test
 
 `.ci/run` installs what CI needs, builds from source, runs `make test` and
-prints `signoff/pending`.
+prints `signoff/pending`. `make logic` runs the Icarus testbench and reset test
+of `cal_ctrl`, which are not signoff benches yet.
 
 ## Layout of the project
 
@@ -60,4 +76,5 @@ prints `signoff/pending`.
 | `tests/` | pytest tests, test cases and planted faults |
 | `signoff/` | sign-off configuration, the locked limits and the open list |
 | `doc/` | design review and design notes |
+| `drafts/` | unverified SPICE drafts of the cells still to be built |
 | `tools/` | the importer that turned the first SPICE drafts into schematics |
