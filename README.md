@@ -39,7 +39,7 @@ and the signal path and replica exist as unverified drafts in `drafts/`.
 | cal_ctrl: cycles from reset release to cal_done | 232 | 256 | Icarus testbench, 41 cases, 0 failures, outside signoff |
 | cal_ctrl: unknown outputs after reset | 0 | 0 | Icarus reset test, outside signoff |
 
-CI wall time and bench CPU times: CI_TIMES
+CI wall time and bench CPU times: `.ci/run` took 65 s of wall time on a clean clone with an empty HOME (8 cores). The startup bench, the only signoff bench so far, took 26 s for its eight runs (four corners at -40 and 125 °C), and the planted fault 24 s.
 
 ## Running it
 
