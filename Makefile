@@ -42,9 +42,9 @@ startup: all
 logic:
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o build/rtl/cal_ctrl_tb rtl/cal_ctrl.sv rtl/tb/cal_ctrl_tb.sv
-	vvp -n build/rtl/cal_ctrl_tb | tail -n 2
+	vvp -n build/rtl/cal_ctrl_tb | grep -E '^(cases|failures) = '
 	iverilog -g2012 -Wall -o build/rtl/cal_ctrl_reset_tb rtl/cal_ctrl.sv rtl/tb/cal_ctrl_reset_tb.sv
-	vvp -n build/rtl/cal_ctrl_reset_tb | tail -n 1
+	vvp -n build/rtl/cal_ctrl_reset_tb | grep -E '^unknown_outputs = '
 
 clean:
 	rm -rf build
