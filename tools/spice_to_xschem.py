@@ -3,8 +3,8 @@
 
     python3 tools/spice_to_xschem.py cells/draft/splitter.spice cells/
 
-The draft holds one .subckt of kit devices, each device line preceded by a
-'*' line with the reason for its size. Every device is placed on a grid with
+The draft holds one .subckt of kit devices. A '*' line gives the reason for
+the size of the devices below it, and is written once beside the first. Every device is placed on a grid with
 a net label on each pin, and the reason is written beside it. The schematic
 and symbol are written once and then kept in cells/ as sources.
 """
@@ -64,7 +64,6 @@ def parse(path):
         if not reason:
             raise ValueError(f"{path}: {fields[0]} has no reason line")
         devices.append((fields[0], model, nets, params, reason))
-        reason = ""
     if name is None:
         raise ValueError(f"{path}: no .subckt")
     return name, ports, devices
@@ -76,6 +75,7 @@ def schematic(name, ports, devices):
     for number, port in enumerate(ports):
         out.append(f"C {{iopin.sym}} 0 {number * 40} 0 0 {{name=p{number + 1} lab={port} sim_pinnumber={number + 1}}}\n")
     columns = 6
+    previous = None
     for number, (instance, model, nets, params, reason) in enumerate(devices):
         symbol, pins, keep = KIT[model]
         x = 400 + (number % columns) * 520
@@ -98,7 +98,9 @@ def schematic(name, ports, devices):
                 continue
             flip = 1 if dx < 0 else 0
             out.append(f"C {{lab_pin.sym}} {x + dx} {y + dy} 0 {flip} {{name=l_{instance}_{pin} lab={net}}}\n")
-        out.append(f"T {{{reason}}} {x + 60} {y - 20} 0 0 0.2 0.2 {{}}\n")
+        if reason != previous:
+            out.append(f"T {{{reason}}} {x + 60} {y - 20} 0 0 0.2 0.2 {{}}\n")
+        previous = reason
     return "".join(out)
 
 
