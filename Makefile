@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := ptat dac bias integrator
+CELLS := ptat dac bias splitter integrator expander replica interface
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 RTL := rtl/cal_ctrl.sv rtl/cal_ctrl_cosim.sv
 

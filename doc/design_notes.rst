@@ -40,5 +40,83 @@ Replica comparator too slow
   The single-stage comparator rests near 0.24 V at balance because its loads run
   in weak inversion, so the first inverter needs about 40 mV of overdrive, which
   is 1.3 to 1.8 ns on a 26 mV/ns ramp. Delay plus reset is about 2.2 ns against
-  0.45 ns. Not fixed yet: a second gain stage with a trip point set by a copy of
-  the load diode is the next try.
+  0.45 ns. The replica was rebuilt with two capacitors taking turns (see below).
+
+Biquad B 9% slow against the other sections
+  Every capacitor was the plan's value times one factor, with no allowance for
+  the device load on each node. A chain ``.ac`` at code 28 gave each section's f0
+  and Q, from which the effective capacitance and so the device load of every
+  node follows: 86 to 115 fF on the integrator nodes and 273 fF on biquad B's
+  damped node, which also carries the expander's 16 input units. Each cap_cmim
+  array is now the fitted value less that load (``tools/cap_arrays.py``). The
+  section ratios came within 0.4% of the targets and Q within 0.3% (chain bench
+  at tt), and the group-delay deviation fell from 12% to 1.2%.
+
+Section targets refitted with the output pole
+  The output pole near 233 MHz lowers fc by 6.2% and adds 1.3% of group-delay
+  error to the ideal sections. The five section parameters were refitted with
+  the pole in place (first order 1.0474, biquad A 1.3226 and Q 0.6796, biquad B
+  1.8831 and Q 1.3142, each times fc), which brings the ideal deviation back to
+  0.16%.
+
+A replica that never got past its enable
+  The first cut with HBT current-mode latch and PMOS steering stopped with
+  "timestep too small" on an npn13G2 shortly after en rose, at every corner, and
+  its copy of the integrator node's device load sat at zero bias. The replica was
+  redrawn with fewer parts: hv PMOS followers lift the ramps and threshold by
+  about 1.6 V, each comparator is an npn preamplifier with a push-pull output
+  stage, and the latch and switch drive are hv CMOS on vdd.
+
+Ramp overshoot of 60 mV from switch charge
+  The wide reset switch injected about -25 mV into the ramp it released, 17% of
+  the 147 mV threshold, so the period grew by a quarter. Half-size dummies on
+  the inverse drive cancel most of it (-15 mV left).
+
+Comparator output slow at low current
+  The push-pull output stage of each comparator starts from zero current in its
+  mirror diodes, so compa crosses mid-rail 1.3 ns after the ramp crosses the
+  threshold, although its input has switched after 0.2 ns. Loop delay is about
+  1.5 ns, 25% of the half period. Not fixed in this cut: standing current in the
+  mirror diodes, or an HBT latch, is the next try.
+
+Replica costs CPU through its device evaluations
+  About 17 accepted points per ns and five Newton iterations each, with the
+  matrix load of the PSP and r3_cmc models taking 83% of the time (replica
+  with ptat, dac and bias, 0.3 µs of oscillation). The DAC's 64 unit branches
+  are evaluated at every point with the rest.
+
+Operating point at -40 °C from zero supplies
+  With every supply at 0 V at t = 0, the operating point of the whole IP at
+  -40 °C fails in gmin stepping (npn13G2 at zero current). The whole-IP
+  transients start with ``uic``, which is consistent because every source starts
+  at zero.
+
+Gate-level cal_ctrl too costly for a supply transient
+  Synthesised on sg13g2_stdcell the logic has 929 cells (447 generic cells
+  after the keep decision was rewritten on the count's excess). A 4 µs transient
+  of that netlist alone ran for an hour of CPU without finishing, so the supply
+  bench with the gate netlist is not in CI yet.
+
+Keep decision collapsed to count <= target + 1
+  A fixed half-step fraction of 1.26 edges rounds nothing for whole counts. The
+  decision now keeps a trial bit when (edges - TARGET)·(83 + 2c) < TARGET, the
+  midpoint between the counts expected at codes c and c - 1. The logic bench
+  checks codes 14, 28 and 44 on both sides of that threshold.
+
+THD tones twice the intended size
+  Peak and peak-to-peak were mixed up in the bench's source amplitude, giving
+  204 and 292 mVpp. The bench prints the measured output swing beside each THD.
+
+Translinear splitter distorts
+  A splitter whose product is held by a translinear loop, with npn-only log
+  outputs and I_q = I_o/2, reached 208.8 µVrms of noise at tt, but 4.9% THD at
+  100 mVpp and 28° of product-loop margin. Its output is the inverted log of the
+  other half's sink, so it scales with 1/(i_1·i_2), and the product moves by ±4%
+  over a tone because the virtual ground swings while the loop reference follows
+  only its common mode. The next try splits differentially by KCL and lets the
+  product loop act on the common mode only. The draft is kept in ``drafts/``.
+
+Vdd diodes and follower collectors wired wrongly in the splitter draft
+  A diode feeding collectors was drawn with its emitter on vdd, which pulled
+  vcas to 1.0 V, and followers under cascodes had their collectors on the
+  cascode drain. Both were found from the operating point and rewired.

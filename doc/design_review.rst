@@ -2,11 +2,10 @@ Design review
 =============
 
 The plan was reviewed before design work by reading and hand calculation, and
-each finding below changed it. A second reading of the plan added R15 and R16.
-For every finding the table names the test or run that covers it and where
-that stands today. The system, offset, vce, loop and supply benches are not built
-yet, so where the table names one of them it is the planned test, and the row
-stands open in ``signoff/pending``. Only the startup bench runs in CI today.
+each finding below changed it. Later readings added R15 to R25. The table
+names the test or run that covers each finding and where it stands. A test
+that is not built, or a figure that is missed, stands in ``signoff/pending``.
+The figures quoted are from ``signoff sim`` at tt unless a corner is named.
 
 .. list-table::
    :header-rows: 1
@@ -18,133 +17,171 @@ stands open in ``signoff/pending``. Only the startup bench runs in CI today.
      - Fix
      - Test or run, and its state
    * - R1
-     - Capacitors of each biquad on the wrong integrators. With
-       Q = √(C_d/C_u) the first table gave Q 1.48 and 0.76, fc near
-       97 MHz and 70% group-delay error.
+     - Capacitors of each biquad on the wrong integrators. With Q =
+       √(C_d/C_u) the first table gave Q 1.48 and 0.76, fc near 97 MHz and
+       70% group-delay error.
      - high
-     - Columns swapped and the formula corrected before sizing.
-     - ``.ac`` of the chain in the system bench (fc and gd rows). A fit of
-       f0 and Q per section at tt is not built yet (pending
-       ``review-R1``).
+     - Columns swapped and the formula corrected. Each node's cap_cmim is
+       the fitted value less its measured device load.
+     - chain bench: f0 and Q of every section from the chain's log nodes,
+       at every corner (tt: ratio_b 1.7998 against 1.7979, Q_B 1.3156
+       against 1.3142).
    * - R2
      - A truncating search with one edge in 88 as large as a code step
        ended 2 LSB from the best code in about 6% of window phases.
      - high
-     - 176 edges per window (both edges of the divided replica output) and
-       a keep decision at the target plus half a step.
-     - cal_code row: forced sweep of the replica around the reached code at
-       every corner in the system bench. The model's search over window
-       phases is not built yet (model row pending).
+     - About 270 edges per window at tt and a keep decision at the midpoint
+       between codes.
+     - cal_code row: forced replica sweep around the reached code in the
+       system bench. The model's search over window phases is pending
+       (model row).
    * - R3
-     - The fc budget had no line for edge quantisation or for the output
-       pole, which lowers fc by 3.4 to 4.3%.
+     - The fc budget had no line for the output pole, which lowers fc by
+       3.4 to 4.3%.
      - high
-     - The output pole is part of the designed response, with its spread
-       held to ±0.5%.
-     - fc row at every corner. The ``.ac`` with and without the 1 pF load
-       is not built yet (pending ``review-R3``).
+     - The output pole is part of the designed response and the section
+       targets were refitted with it.
+     - chain bench prints fc with and without the 1 pF load (tt: -6.2%) and
+       the pole (233 MHz). Its spread of ±0.5% is not met yet: 213 to 261
+       MHz over the corners (pending review-R3).
    * - R4
-     - Reset-switch charge injection of 10 to 17 mV against a 96 to 165 mV
-       threshold moved the replica against the filter by 6% over
-       temperature.
+     - Reset-switch charge injection against a 96 to 165 mV threshold moved
+       the replica against the filter by 6% over temperature.
      - high
-     - Threshold near 9·V_T with a 4·I_o charging current, thin-oxide
-       switch, injection under 1% of the threshold.
-     - Replica and chain at one fixed code at slow_cold, slow and fast,
-       fc over replica frequency within 1%. Not built yet (pending
-       ``review-R4``).
+     - Half-size dummy switches on the inverse drive.
+     - Replica and chain at one fixed code over corners is not built yet
+       (pending review-R4). The replica bench prints the frequency ratio at
+       every corner.
    * - R5
-     - Comparator and reset driver on the code-scaled I_o gave 3.7% of
-       delay spread against 1%.
+     - Comparator on the code-scaled I_o gave 3.7% of delay spread.
      - medium
-     - Fixed current (icomp) for the comparator and reset driver.
-     - Replica bench at a forced code at every corner printing
-       (delay + reset)/period. Not built yet (pending ``review-R5``).
+     - Comparators on the fixed icomp current.
+     - replica bench prints loop_delay_ns at every corner. The delay is
+       about 1.5 ns, far above the 0.45 ns planned (pending review-R5).
    * - R6
-     - One npn13G2 per side puts the threshold at 2 to 5% sigma and the
-       expander alone at 8 mV of 3σ offset, because every instance gets a
-       10% area sigma whatever its Nx.
+     - One npn13G2 per side puts the expander alone at 8 mV of 3σ offset.
      - high
-     - Repeated instances for matched junctions (4 in the signal path, 16
-       on the small side of the ΔVBE pair), degenerated current sources.
-     - offset row (30 samples per corner) and fc_mismatch row. The offset
-       bench runs in CI; fc_mismatch needs the model (pending).
+     - Repeated instances, 4 in the signal path, degenerated current
+       sources.
+     - offset row, 30 samples at every corner in CI. It is missed (tt: σ 19
+       mV), so offset stands pending.
    * - R7
-     - rppd's +170 ppm/K gives -2.9% of fc when a part calibrated at -40 °C
-       runs at 125 °C.
+     - rppd's +170 ppm/K gives -2.9% of fc when a part calibrated cold runs
+       hot.
      - high
-     - PTAT resistor of rppd with about 7% rhigh in series.
-     - Calibrate at -40 °C and run ``.ac`` at 125 °C with the code held, and
-       the reverse. Not built yet (pending ``review-R7``).
+     - PTAT resistor of rppd with rhigh in series.
+     - Calibrate at -40 °C and run at 125 °C is not built yet (pending
+       review-R7).
    * - R8
-     - The input common mode was not tied to the splitter's virtual ground,
-       so 160 to 250 µA of DC flowed per side.
+     - The input common mode was not tied to the splitter's virtual ground.
      - high
-     - Common-mode loop in the splitter, input range 1.1 to 1.3 V.
-     - splitter_cm_pm row (loop bench). The system bench at an input common
-       mode of 1.1 and 1.3 V is not built yet (pending ``review-R8``).
+     - Common-mode loop in the splitter.
+     - splitter_cm_pm row needs the loop bench, which is built only for the
+       translinear draft (pending). The 1.1 and 1.3 V input common-mode
+       runs are not built yet (pending review-R8).
    * - R9
-     - The constant-product loop gain grows 2.5 times at the signal peaks,
-       so 45° at idle falls to about 35°.
+     - The constant-product loop gain grows 2.5 times at the signal peaks.
      - medium
      - Phase margin taken at the worst point of a DC input sweep.
-     - splitter_pm row (loop bench, worst over the sweep).
+     - splitter_pm row, pending with the loop bench.
    * - R10
      - Two-input integrators at 16·I_o took the total to 2.85 mA.
      - high
-     - I_o of 20 µA with the capacitors scaled, one second input pair per
-       biquad.
-     - idd row from the supply bench. The gate-level netlist of cal_ctrl on
-       the kit's cells is not built yet, so the row is pending; the system
-       bench prints the analog supply current at typical.
+     - I_o of 20 µA, one second input pair per biquad.
+     - idd row from the supply bench, pending: the gate netlist of cal_ctrl
+       is too costly to simulate in CI.
    * - R11
-     - The calibration transient bypassed the level shifters and ran only
-       at typical.
+     - The calibration transient bypassed the level shifters.
      - high
-     - The system bench runs the whole IP with ``interface`` at every
-       corner.
-     - function_tt and function rows. The crossing run of the interface at
-       vdd 3.6 V with vddd 1.08 V is not built yet (pending
-       ``review-R11``).
+     - The system bench runs the whole IP with interface at every corner.
+     - function and function_tt rows; interface bench at every corner and
+       at vdd 3.6 V with vddd 1.08 V (tt: 0.82 ns up, 0.32 ns down).
    * - R12
-     - PTAT start-up equal to the reset hold let a dead replica drive the
-       code to 63 with no flag.
+     - A dead replica drove the code to 63 with no flag.
      - medium
      - Reset held 10 µs, a 16-cycle wait, cal_error on a rail code or too
        few edges.
-     - startup row; the system bench holds reset for 10 µs from supply
-       good. The logic bench with osc stuck low and high runs in Icarus
-       outside signoff (logic rows pending).
+     - startup row; the system bench holds reset 10 µs after the supplies.
+       The logic bench cases with osc stuck low and high run by make logic
+       (logic rows pending).
    * - R13
-     - Output noise scales with T·C, so 150 µV at typical becomes 177 µV at
-       slow.
+     - Output noise scales with T·C.
      - low
-     - Noise budget set at slow, 200 µVrms.
-     - noise row at every corner in the system bench.
+     - Noise budget set at slow.
+     - noise row at every corner in the system bench (pending: 653 µVrms at
+       tt on the drafts).
    * - R14
      - 45 minutes of CI against an aim of 30.
      - low
-     - CI aims at 30 minutes, and each bench's CPU time is measured.
-     - CI wall time and bench CPU times recorded in the README.
+     - Bench CPU times measured.
+     - README records CI wall time and bench CPU times; the system bench is
+       far over (see README).
    * - R15
-     - The replica's reset pulse is high for only part of 0.45 ns, and
-       cal_ctrl clocks flip-flops with it. At slow a standard-cell
-       flip-flop can miss such a pulse, the count reads low and fc ends
-       high, while d_cosim counts it anyway.
+     - The replica's reset pulse clocks cal_ctrl's flip-flops, and no row
+       checks its width.
      - high
-     - A toggle stage outside the oscillator loop divides the reset events
-       by two, so osc is a square wave with high and low times of at least
-       3 ns, and cal_ctrl counts both of its edges.
-     - osc high and low time printed by the system bench at every corner
-       (figure ``osc_min_pulse_ns``). A minimum pulse width check in the
-       flow is not built yet (flow rows pending).
+     - osc is the latch output, a square wave, and cal_ctrl counts both
+       edges.
+     - replica bench prints osc_high_ns and osc_low_ns at every corner (tt:
+       5.95 and 5.64 ns). The flow's minimum pulse width check is pending
+       with the flow.
    * - R16
-     - No configuration holds the drawn core to DRC and LVS, and the gd row
-       is taken on the schematic chain, so a layout that raises biquad B's
-       Q would pass.
+     - No configuration holds the drawn core to DRC, LVS and extracted
+       group delay.
      - high
-     - The integrator and biquad B get configurations of kind analog when
-       they are drawn, and the gd row is taken on the chain with their
-       extracted netlists.
-     - Not built yet: gd stays pending until the extracted chain exists
-       (``prefilter:spec:gd`` and ``review-R16``).
+     - Configurations of kind analog for the integrator and biquad B when
+       drawn.
+     - gd stays pending until the extracted chain exists (review-R16).
+   * - R17
+     - A fixed half-step fraction collapses to count <= target + 1.
+     - high
+     - Keep when (edges - TARGET)·(83 + 2c) < TARGET.
+     - make logic: cases at codes 14, 28 and 44 on both sides of the
+       threshold (47 cases, 0 failures); cal_code row.
+   * - R18
+     - Loop delay and device load of the replica left out of the tracking
+       budget.
+     - high
+     - Not in this cut: the replica has a CMOS latch and no copy of the
+       node's device load.
+     - replica bench at every corner; pending review-R18.
+   * - R19
+     - A ΔVBE threshold of ln 16 with one instance has 3.7% sigma.
+     - high
+     - ln 256 with 4 small and 8 large instances.
+     - replica bench prints threshold_vt at every corner (tt 5.66). Per-
+       sample threshold is pending with fc_mismatch.
+   * - R20
+     - A latch with both capacitors charging, or a NOR latch locking up at
+       power-up.
+     - high
+     - en low holds both capacitors and turns the charge off; the switches
+       take one latch bit and its complement; en low forces the latch.
+     - vce bench from power-up; system bench from power-up.
+   * - R21
+     - Block budgets sum to 2.49 mA, not 2.35 mA.
+     - low
+     - Total stated as 2.49 mA.
+     - idd row (pending).
+   * - R22
+     - A slow constant-product loop lets the weak side reach zero near m =
+       2.
+     - high
+     - Translinear splitter drafted; it distorts (4.9%) and stays a draft.
+     - pending review-R22.
+   * - R23
+     - Pseudo-differential states must stay positive at 70 MHz.
+     - high
+     - Not yet: the library splitter runs at m below 1.
+     - pending review-R23.
+   * - R24
+     - Noise that does not scale with I_q was left out.
+     - high
+     - Translinear draft reaches 208.8 µVrms at tt; the library chain does
+       not.
+     - noise row, pending.
+   * - R25
+     - Offset and HD2 under mismatch from the p-n log level.
+     - high
+     - Not chosen yet between cross-coupled integrators and a level servo.
+     - offset row (pending); THD in mismatch samples is pending review-R25.

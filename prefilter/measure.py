@@ -192,3 +192,86 @@ def two_tone_gains(time, output, reference, start, stop=None, freqs=(7e6, 70e6))
         raise ValueError("a tone is missing from the input or the output")
     gains = 20.0 * np.log10(out / source)
     return gains, float(gains[1] - gains[0])
+
+
+def edge_times(time, signal, level, direction=0):
+    """Return the times at which signal crosses level, interpolated linearly.
+
+    direction is 1 for rising edges only, -1 for falling only, 0 for both.
+    """
+    time = _rising(time, "time")
+    signal = _axis(signal, "signal", time.size).astype(float)
+    if direction not in (-1, 0, 1):
+        raise ValueError("direction: must be -1, 0 or 1")
+    above = signal >= level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    if direction:
+        index = index[above[index + 1] == (direction > 0)]
+    x0, x1 = time[index], time[index + 1]
+    y0, y1 = signal[index], signal[index + 1]
+    return x0 + (level - y0) * (x1 - x0) / (y1 - y0)
+
+
+def count_edges(time, signal, level, start, stop, direction=0):
+    """Return the number of crossings of level in [start, stop)."""
+    time = _rising(time, "time")
+    if not start < stop or start < time[0] or stop > time[-1]:
+        raise ValueError(f"window {start:g} to {stop:g} s is empty or outside the data")
+    edges = edge_times(time, signal, level, direction)
+    return int(np.count_nonzero((edges >= start) & (edges < stop)))
+
+
+def edge_rate(time, signal, level, start, stop, window):
+    """Return the mean number of edges (both directions) in a window of the given length.
+
+    The rate is taken from the first to the last edge in [start, stop), so it does
+    not depend on where the window falls against the edges.
+    """
+    time = _rising(time, "time")
+    if not start < stop or start < time[0] or stop > time[-1]:
+        raise ValueError(f"window {start:g} to {stop:g} s is empty or outside the data")
+    edges = edge_times(time, signal, level)
+    edges = edges[(edges >= start) & (edges < stop)]
+    if edges.size < 3:
+        raise ValueError(f"signal: {edges.size} edges between {start:g} and {stop:g} s")
+    return float((edges.size - 1) / (edges[-1] - edges[0]) * window)
+
+
+def clock_cycles(time, clock, level, start, stop):
+    """Return the number of rising clock edges in (start, stop]."""
+    if not start < stop:
+        raise ValueError("start must be before stop")
+    edges = edge_times(time, clock, level, 1)
+    return int(np.count_nonzero((edges > start) & (edges <= stop)))
+
+
+def keep_trial(count, code, target):
+    """The calibration's keep decision: True when the best code is at least code.
+
+    The replica's count follows 42 + code, so the rule keeps code when target lies
+    above the midpoint between the count at code and the one expected at code - 1.
+    """
+    if not 0 <= code <= 63:
+        raise ValueError(f"code {code} outside 0 to 63")
+    return count * (83 + 2 * code) < target * (84 + 2 * code)
+
+
+def best_code(codes, counts, target):
+    """Return the best code of a forced sweep under the search's rounding rule.
+
+    codes must be consecutive. The best code is the one that the rule keeps while
+    it drops the next code up; a sweep that does not bracket it is an error.
+    """
+    codes = np.asarray(codes)
+    counts = _axis(counts, "counts", codes.size).astype(float)
+    if codes.ndim != 1 or codes.size < 1 or np.any(np.diff(codes) != 1):
+        raise ValueError("codes: need consecutive codes")
+    kept = [code == 0 or keep_trial(count, int(code), target) for code, count in zip(codes, counts)]
+    if not kept[0]:
+        raise ValueError(f"codes: the best code lies below {codes[0]}")
+    if kept[-1] and codes[-1] != 63:
+        raise ValueError(f"codes: the best code lies above {codes[-1]}")
+    for index in range(codes.size - 1):
+        if kept[index] and not kept[index + 1]:
+            return int(codes[index])
+    return int(codes[-1])

@@ -1,15 +1,16 @@
 // Start-up calibration of the prefilter cutoff. After reset the replica
 // oscillator is enabled and, once it has run for 16 cycles, a successive-
-// approximation search sets one code bit per 32-cycle window of clk from the MSB,
-// keeping a bit while the replica gives fewer edges than TARGET plus half a code
-// step. The osc edges are counted on both osc edges in the osc domain, and the
-// code, cal_done and cal_error hold from cycle 232 after reset release.
+// approximation search sets one code bit per 32-cycle window of clk from the MSB.
+// A trial bit is kept while the count at the trial code lies below the midpoint
+// between the counts expected there and one code lower, so the search rounds to
+// the code nearest TARGET. The osc edges are counted on both osc edges in the
+// osc domain, and the code, cal_done and cal_error hold from cycle 232 after
+// reset release.
 
 `timescale 1ns / 1ps
 
 module cal_ctrl #(
-    parameter int TARGET = 176,        // edges per window at the best code
-    parameter int HALF_STEP_Q8 = 323   // half a code step in 1/256 edge (1.26)
+    parameter int TARGET = 270   // edges per window at the best code
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -22,8 +23,7 @@ module cal_ctrl #(
 
     localparam int COUNT_BITS = 9;
     localparam int SUM_BITS = COUNT_BITS + 1;
-    localparam logic [SUM_BITS+7:0] THRESHOLD_Q8 = TARGET * 256 + HALF_STEP_Q8;
-    localparam logic [SUM_BITS:0] TARGET_WIDE = TARGET;
+    localparam logic [SUM_BITS:0] TARGET_WIDE = (SUM_BITS + 1)'(TARGET);
     localparam logic [5:0] REST_CODE = 6'd32;
 
     // Schedule in clk cycles after reset release. The two cycles of the reset
@@ -164,7 +164,21 @@ module cal_ctrl #(
         end
 
     assign edges = SUM_BITS'(from_gray(rise_sample)) + SUM_BITS'(from_gray(fall_sample));
-    assign keep = {edges, 8'd0} < THRESHOLD_Q8;
+
+    // Keep decision
+    // I_o follows 42 + code, so the count expected one code below the trial code c
+    // is edges*(41 + c)/(42 + c), and the best code is at least c when TARGET lies
+    // above the midpoint: (edges - TARGET)*(83 + 2c) < TARGET. The whole count is
+    // compared unrounded, because its mean over window phases is the true rate.
+    // An excess of 16 edges or more always drops the bit, because 16*83 is above
+    // any TARGET that the two 9-bit counters can reach, so a 4-bit multiply will do.
+    logic [SUM_BITS:0] excess;
+    logic [11:0] excess_scaled;
+
+    assign excess = {1'b0, edges} - TARGET_WIDE;
+    assign excess_scaled = 12'(excess[3:0]) * 12'(8'd83 + {code, 1'b0});
+    assign keep = excess[SUM_BITS] || excess == '0
+                  || (excess < 16 && excess_scaled < 12'(TARGET));
     assign too_few = {edges, 1'b0} < TARGET_WIDE;
 
     // Search and result

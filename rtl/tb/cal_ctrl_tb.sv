@@ -3,12 +3,12 @@
 
 module cal_ctrl_tb;
 
-    localparam int TARGET = 176;
-    localparam int HALF_STEP_Q8 = 323;
+    // At 336 edges the thresholds at codes 14, 28 and 44 lie 3.03, 2.42 and 1.96
+    // edges above the target, so a fixed offset cannot pass the threshold cases.
+    localparam int TARGET = 336;
     localparam real CLK_PERIOD = 50.0;
     localparam real WINDOW_NS = 32 * CLK_PERIOD;
     localparam int CYCLE_LIMIT = 256;
-    localparam real THRESHOLD = TARGET + HALF_STEP_Q8 / 256.0;
 
     // Count quantisation and jitter can move a window by this many edges
     localparam real COUNT_MARGIN = 1.1;
@@ -21,7 +21,7 @@ module cal_ctrl_tb;
     logic [5:0] code;
     logic osc_en, cal_done, cal_error;
 
-    cal_ctrl #(.TARGET(TARGET), .HALF_STEP_Q8(HALF_STEP_Q8)) dut (
+    cal_ctrl #(.TARGET(TARGET)) dut (
         .clk(clk), .rst_n(rst_n), .osc(osc),
         .code(code), .osc_en(osc_en), .cal_done(cal_done), .cal_error(cal_error)
     );
@@ -73,11 +73,16 @@ module cal_ctrl_tb;
         return a > b ? a - b : b - a;
     endfunction
 
+    // Count at trial code c halfway between the counts expected at c and c - 1
+    function automatic real threshold(input int c);
+        return TARGET * (84.0 + 2.0 * c) / (83.0 + 2.0 * c);
+    endfunction
+
     // Model of the search
     function automatic int rounded_code();
         int c = 0;
         for (int b = 5; b >= 0; b--)
-            if (expected_edges(c | (1 << b)) < THRESHOLD)
+            if (expected_edges(c | (1 << b)) < threshold(c | (1 << b)))
                 c |= 1 << b;
         return c;
     endfunction
@@ -92,8 +97,8 @@ module cal_ctrl_tb;
 
     function automatic bit decision_is_clear();
         int c = rounded_code();
-        bit clear_below = expected_edges(c) < THRESHOLD - COUNT_MARGIN;
-        bit clear_above = c == 63 || expected_edges(c + 1) > THRESHOLD + COUNT_MARGIN;
+        bit clear_below = c == 0 || expected_edges(c) < threshold(c) - COUNT_MARGIN;
+        bit clear_above = c == 63 || expected_edges(c + 1) > threshold(c + 1) + COUNT_MARGIN;
         return clear_below && clear_above;
     endfunction
 
@@ -103,22 +108,33 @@ module cal_ctrl_tb;
         for (int b = 5; b >= 0; b--) begin
             if (expected_edges(c | (1 << b)) < TARGET / 2.0)
                 low = 1;
-            if (expected_edges(c | (1 << b)) < THRESHOLD)
+            if (expected_edges(c | (1 << b)) < threshold(c | (1 << b)))
                 c |= 1 << b;
         end
         return low;
     endfunction
 
-    // Window counts against the model
+    // Window counts and decisions against the model
     int count_errors = 0;
+    int decision_errors = 0;
+    int probe_code = -1;
+    int probe_count = -1;
 
     always @(posedge clk)
-        if (mode == NORMAL && dut.state == dut.SEARCH && dut.phase == 6'd35)
-            if (distance(dut.edges, expected_edges(code)) > COUNT_MARGIN + 0.5) begin
+        if (dut.state == dut.SEARCH && dut.phase == 6'd35) begin
+            if (mode == NORMAL && distance(dut.edges, expected_edges(code)) > COUNT_MARGIN + 0.5) begin
                 count_errors++;
                 $display("  window at code %0d counted %0d edges, expected %.2f",
                          code, dut.edges, expected_edges(code));
             end
+            if (dut.keep !== (dut.edges < threshold(code))) begin
+                decision_errors++;
+                $display("  window at code %0d with %0d edges: keep %b against threshold %.3f",
+                         code, dut.edges, dut.keep, threshold(code));
+            end
+            if (code == probe_code)
+                probe_count = dut.edges;
+        end
 
     task automatic fail(input string message);
         failures++;
@@ -133,7 +149,7 @@ module cal_ctrl_tb;
         bit error_expected;
         logic [5:0] held_code;
         logic held_error;
-        int errors_before;
+        int errors_before, decisions_before;
 
         cases++;
         rst_n = 1'b0;
@@ -142,6 +158,7 @@ module cal_ctrl_tb;
         best_point = point;
         start_delay = delay;
         errors_before = count_errors;
+        decisions_before = decision_errors;
 
         if (code !== 6'd32 || osc_en !== 1'b0 || cal_done !== 1'b0 || cal_error !== 1'b0)
             fail($sformatf("reset values code %0d osc_en %b cal_done %b cal_error %b",
@@ -191,6 +208,8 @@ module cal_ctrl_tb;
         end
         if (cal_error !== error_expected)
             fail($sformatf("cal_error %b, expected %b", cal_error, error_expected));
+        if (decision_errors != decisions_before)
+            fail("keep decision off the rounding rule");
 
         // Result holds with the oscillator off
         held_code = code;
@@ -207,7 +226,43 @@ module cal_ctrl_tb;
                  decision_is_clear(), cal_error, cycles);
     endtask
 
+    // Best point at which the replica gives count edges at code c
+    function automatic real point_at(input int c, input real count);
+        return (42.0 + c) * TARGET / count - 42.0;
+    endfunction
+
+    // Threshold case: the window at trial code c holds the whole count next to
+    // the threshold on one side, so the bit must be kept (below) or dropped.
+    task automatic threshold_case(input int c, input bit below);
+        real count;
+        int c_low;
+        count = below ? $floor(threshold(c)) - 0.5 : $ceil(threshold(c)) + 0.5;
+        probe_code = c;
+        probe_count = -1;
+        run_case(NORMAL, point_at(c, count));
+        c_low = code;
+        if (probe_count < 0)
+            fail($sformatf("no window at code %0d", c));
+        else if ((probe_count < threshold(c)) != below)
+            fail($sformatf("window at code %0d counted %0d against threshold %.3f", c, probe_count,
+                           threshold(c)));
+        else if (below ? c_low < c : c_low >= c)
+            fail($sformatf("code %0d after a count of %0d at code %0d, threshold %.3f", c_low,
+                           probe_count, c, threshold(c)));
+        $display("  threshold at code %0d: %.3f, count %0d, final code %0d", c, threshold(c),
+                 probe_count, c_low);
+        probe_code = -1;
+    endtask
+
     initial begin
+        // Keep decision at low, typical and high codes
+        threshold_case(14, 1);
+        threshold_case(14, 0);
+        threshold_case(28, 1);
+        threshold_case(28, 0);
+        threshold_case(44, 1);
+        threshold_case(44, 0);
+
         // Rails, rounding and typical points
         run_case(NORMAL, 28.0);
         run_case(NORMAL, 28.4);

@@ -1,0 +1,36 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -100 -10 100 180 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=vbn dir=inout sim_pinnumber=1}
+L 4 -120 20 -100 20 {}
+T {vbn} -95 14 0 0 0.15 0.15 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=vbp dir=inout sim_pinnumber=2}
+L 4 -120 40 -100 40 {}
+T {vbp} -95 34 0 0 0.15 0.15 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=vcas dir=inout sim_pinnumber=3}
+L 4 -120 60 -100 60 {}
+T {vcas} -95 54 0 0 0.15 0.15 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=icomp dir=inout sim_pinnumber=4}
+L 4 -120 80 -100 80 {}
+T {icomp} -95 74 0 0 0.15 0.15 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=en dir=inout sim_pinnumber=5}
+L 4 -120 100 -100 100 {}
+T {en} -95 94 0 0 0.15 0.15 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=osc dir=inout sim_pinnumber=6}
+L 4 -120 120 -100 120 {}
+T {osc} -95 114 0 0 0.15 0.15 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=vdd dir=inout sim_pinnumber=7}
+L 4 -120 140 -100 140 {}
+T {vdd} -95 134 0 0 0.15 0.15 {}
+B 5 -102.5 157.5 -97.5 162.5 {name=vss dir=inout sim_pinnumber=8}
+L 4 -120 160 -100 160 {}
+T {vss} -95 154 0 0 0.15 0.15 {}
+T {@symname} -60 -30 0 0 0.25 0.25 {}
+T {@name} -60 -50 0 0 0.2 0.2 {}
