@@ -6,7 +6,7 @@ CELLS := ptat dac bias splitter integrator expander replica interface
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 RTL := rtl/cal_ctrl.sv rtl/cal_ctrl_cosim.sv
 
-.PHONY: all cells rtl test pytest signoff startup logic clean
+.PHONY: all cells rtl test pytest signoff system logic clean
 
 all: cells rtl
 
@@ -36,8 +36,8 @@ signoff: all
 
 test: pytest signoff
 
-startup: all
-	signoff sim signoff/prefilter.toml startup --corner tt
+system: all
+	signoff sim signoff/prefilter.toml system --corner tt
 
 logic:
 	@mkdir -p build/rtl

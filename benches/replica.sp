@@ -34,11 +34,21 @@ let window = 1.6u
 let pass = 0
 while pass < 3
   if pass = 1
-    alterparam b5=0 b4=0 b3=1 b2=1 b1=1 b0=0
+    alterparam b5=0
+    alterparam b4=0
+    alterparam b3=1
+    alterparam b2=1
+    alterparam b1=1
+    alterparam b0=0
     reset
   end
   if pass = 2
-    alterparam b5=1 b4=0 b3=1 b2=1 b1=0 b0=0
+    alterparam b5=1
+    alterparam b4=0
+    alterparam b3=1
+    alterparam b2=1
+    alterparam b1=0
+    alterparam b0=0
     reset
   end
   save v(osc) v(xreplica.vth) v(xreplica.rampa) v(thermal) i(vio) i(vdd)

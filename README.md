@@ -24,22 +24,33 @@ the same capacitor type against a 20 MHz reference.
 
 ## Results
 
-The project is at its first cut. Only the bias and reference cells (ptat, dac,
-bias) are schematics in the library, and only the startup row is judged by
-signoff. Every other row, cell and planted fault is open in `signoff/pending`,
-and the signal path and replica exist as unverified drafts in `drafts/`.
+Every analog block is now a transistor-level cell in the library. The system
+bench (`make system`) runs the whole IP from power-up through calibration by
+`cal_ctrl` in d_cosim to a tone pair, but its transient takes more than an hour
+of CPU per corner, so it is not in CI yet and its rows, function_tt among them,
+stand in `signoff/pending`. The figures below come from the benches that run in
+CI, at tt unless a corner is named. Every figure is on the schematic (no block
+is drawn yet), at code 28 unless a code is named.
 
 | Figure | Value | Limit | Source and run |
 |---|---|---|---|
-| PTAT start-up, worst of 1 µs ramp, 1 ms ramp and zero current | 0.34 µs | 5 µs | schematic, `signoff run`, startup bench, every corner at -40 and 125 °C |
-| DAC current at codes 0, 28, 63 (10 µA reference) | 12.05, 20.07, 30.09 µA | 0.6, 1.0, 1.5 × 20 µA | schematic, dac_dc deck at tt, outside CI |
-| DAC steps | 0.997 to 1.001 LSB, monotonic | monotonic | same run |
-| PTAT drift of I/T against 27 °C | -0.14% at -40 °C, -0.22% at 125 °C | | schematic, ptat_dc deck at tt, outside CI |
-| ptat, dac and bias supply current | 146 µA | 200 µA | schematic, bias_op deck at tt, outside CI |
-| cal_ctrl: cycles from reset release to cal_done | 232 | 256 | Icarus testbench, 41 cases, 0 failures, outside signoff |
-| cal_ctrl: unknown outputs after reset | 0 | 0 | Icarus reset test, outside signoff |
+| chain gain, 1 MHz | -0.95 dB | 0 ± 1 dB (designed) | chain bench, `signoff sim`, tt |
+| section f0 ratios to the first order, A and B | 1.2613, 1.7998 | 1.2627, 1.7979 | chain bench, tt |
+| section Q, A and B | 0.680, 1.316 | 0.680, 1.314 | chain bench, tt |
+| fc at code 28 | 72.0 MHz (fast 91.6, slow_cold 59.2) | set by calibration | chain bench, tt, fast, slow_cold |
+| output pole; fc shift from the 1 pF load | 233 MHz; -6.2% | part of the response | chain bench, tt |
+| replica threshold | 5.66·V_T | ln 256 = 5.55 | replica bench, tt |
+| replica period and edges in 32 clk cycles | 11.6 ns, 276 edges | at least 165 | replica bench, tt |
+| replica loop delay | 1.49 ns | 0.45 ns planned | replica bench, tt |
+| osc high and low time | 5.95 and 5.64 ns | at least 3 ns | replica bench, tt |
+| level shifter delay up and down, worst of vdd 3.6 V with vddd 1.08 V | 0.82 and 0.32 ns | | interface bench, tt |
+| output offset, 30 samples, 3σ | about 57 mV | 15 mV | offset bench, tt, not met |
+| largest npn13G2 VCE | 2.29 V at -40 °C | 1.5 V | vce bench, tt, not met (splitter's virtual-ground devices) |
+| PTAT start-up | 0.34 µs | 5 µs | startup bench, every corner at -40 and 125 °C |
+| cal_ctrl: cycles to cal_done; testbench cases | 232; 47 cases, 0 failures | 256 | `make logic`, Icarus, outside signoff |
+| cal_ctrl: unknown outputs after reset | 0 | 0 | `make logic` reset test |
 
-CI wall time and bench CPU times: `.ci/run` took 65 s of wall time on a clean clone with an empty HOME (8 cores). The startup bench, the only signoff bench so far, took 26 s for its eight runs (four corners at -40 and 125 °C), and the planted fault 24 s.
+CI_TIME
 
 ## Running it
 
@@ -50,10 +61,10 @@ against the specification's limits. Only `SIGNOFF PASS`, the last line of a
 `signoff run`, is signed off. `SIGNOFF OPEN` means that everything that failed
 is on the open list in `signoff/pending`.
 
-Build the netlists and the logic, then run the main job at the typical corner.
-Until the system bench is built, that job is the startup bench:
+Build the netlists and the logic, then run the main job, the system bench at
+the typical corner:
 
-    make all startup
+    make all system
 
 Run the tests, as CI does (pytest, then `signoff run` on every configuration in
 `signoff/`):
@@ -62,7 +73,8 @@ Run the tests, as CI does (pytest, then `signoff run` on every configuration in
 
 `.ci/run` installs what CI needs, builds from source, runs `make test` and
 prints `signoff/pending`. `make logic` runs the Icarus testbench and reset test
-of `cal_ctrl`, which are not signoff benches yet.
+of `cal_ctrl`, which are not signoff benches yet. `python3 tools/cap_arrays.py`
+rewrites the section levels from the capacitor values held in it.
 
 ## Layout of the project
 
@@ -75,6 +87,6 @@ of `cal_ctrl`, which are not signoff benches yet.
 | `prefilter/` | Python measurement code (fc, group delay, THD, noise) |
 | `tests/` | pytest tests, test cases and planted faults |
 | `signoff/` | sign-off configuration, the locked limits and the open list |
-| `doc/` | design review and design notes |
-| `drafts/` | unverified SPICE drafts of the cells still to be built |
-| `tools/` | the importer that turned the first SPICE drafts into schematics |
+| `doc/` | design review, design notes and the noise and current plan |
+| `drafts/` | SPICE drafts that are not in the library |
+| `tools/` | the importer that turns SPICE drafts into schematics, and the writer of the section levels |
