@@ -28,8 +28,10 @@ Every analog block is now a transistor-level cell in the library. The system
 bench (`make system`) runs the whole IP from power-up through calibration by
 `cal_ctrl` in d_cosim to a tone pair, but its transient takes more than an hour
 of CPU per corner, so it is not in CI yet and its rows, function_tt among them,
-stand in `signoff/pending`. The figures below come from the benches that run in
-CI, at tt unless a corner is named. Every figure is on the schematic (no block
+stand in `signoff/pending`. The figures below come from `signoff sim` of each
+bench, at tt unless a corner is named. CI runs only the benches that a row uses
+(startup, offset and vce), so the chain, replica and interface figures are not
+renewed by CI. Every figure is on the schematic (no block
 is drawn yet), at code 28 unless a code is named.
 
 | Figure | Value | Limit | Source and run |
@@ -50,7 +52,13 @@ is drawn yet), at code 28 unless a code is named.
 | cal_ctrl: cycles to cal_done; testbench cases | 232; 47 cases, 0 failures | 256 | `make logic`, Icarus, outside signoff |
 | cal_ctrl: unknown outputs after reset | 0 | 0 | `make logic` reset test |
 
-CI_TIME
+CI wall time and bench CPU times: `.ci/run` took 567 s of wall time on a clean
+clone with an empty HOME (8 cores), of which the spec check took 533 s and the
+planted fault 21 s. Each vce run (whole IP, 2.3 µs) took about 6 minutes of CPU
+and each offset sample a few seconds at tt and up to a minute at -40 °C. The
+system bench is not in CI: its whole-IP transient ran for more than 66 minutes of
+CPU per corner without finishing, and the replica bench takes about 8 to 15
+minutes of CPU per corner for its three codes.
 
 ## Running it
 
