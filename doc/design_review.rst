@@ -24,8 +24,9 @@ The figures quoted are from ``signoff sim`` at tt unless a corner is named.
      - Columns swapped and the formula corrected. Each node's cap_cmim is
        the fitted value less its measured device load.
      - chain bench: f0 and Q of every section from the chain's log nodes,
-       at every corner (tt: ratio_b 1.7998 against 1.7979, Q_B 1.3156
-       against 1.3142).
+       by signoff sim at tt, fast and slow_cold (tt: ratio_b 1.7998 against
+       1.7979, Q_B 1.3156 against 1.3142; 1.7974 to 1.7976 and Q_B 1.311
+       to 1.334 at the other two). No row uses it, so CI does not run it.
    * - R2
      - A truncating search with one edge in 88 as large as a code step
        ended 2 LSB from the best code in about 6% of window phases.
@@ -56,7 +57,7 @@ The figures quoted are from ``signoff sim`` at tt unless a corner is named.
      - Comparator on the code-scaled I_o gave 3.7% of delay spread.
      - medium
      - Comparators on the fixed icomp current.
-     - replica bench prints loop_delay_ns at every corner. The delay is
+     - replica bench prints loop_delay_ns at every corner (signoff sim only). The delay is
        about 1.5 ns, far above the 0.45 ns planned (pending review-R5).
    * - R6
      - One npn13G2 per side puts the expander alone at 8 mV of 3σ offset.
