@@ -200,6 +200,9 @@ Xip inp inn outp outn {code_lv} osc_en_lv osc_lv vdd vddd 0 prefilter
 
 .control
 save v(outp) v(outn) v(srcp) v(srcn) v(clk) v(rst_n) v(cal_done) v(cal_error) {" ".join(f"v({n}_lv)" for n in CODE_BITS)}
+* ngspice drops trtol to 1 once code models are present, which doubles the
+* replica's points; the analog default of 7 is restored
+set xtrtol=7
 tran 1n {stop:.9e} 0 {MAX_STEP} uic
 let vout = v(outp) - v(outn)
 let vin = v(srcp) - v(srcn)

@@ -120,3 +120,20 @@ Vdd diodes and follower collectors wired wrongly in the splitter draft
   A diode feeding collectors was drawn with its emitter on vdd, which pulled
   vcas to 1.0 V, and followers under cascodes had their collectors on the
   cascode drain. Both were found from the operating point and rewired.
+
+Code models tighten the transient tolerance
+  With any XSPICE code model in the deck (the bridges and d_cosim of the
+  system bench), ngspice sets trtol to 1 instead of 7 unless ``xtrtol`` is
+  set, and the oscillating replica took 42 points per ns instead of 18. The
+  system bench sets ``xtrtol=7``, the analog default.
+
+Whole-IP transient still an hour per corner with the CMOS-latch replica
+  On the library cells at tt the whole IP costs about 8.7 ms of CPU per solver
+  point (5544 equations, the idle chain doubles the cost of a point), and the
+  replica with its rail-to-rail latch, gates and switch drivers needs 20 to 28
+  points per ns at reltol 1e-4. Looser tolerances do not converge: at
+  reltol 1e-3 the transient stops with a time step too small in the
+  comparator's output npn (xqob2) at bias start-up and again at the first
+  comparator transition, where the comparators' npns run with their base
+  0.3 to 0.39 V above the collector. The fix is the replica of the plan, with
+  small-swing current-mode logic inside the loop.
