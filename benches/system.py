@@ -26,6 +26,8 @@ CODE_BITS = [f"code{bit}" for bit in range(5, -1, -1)]
 CLOCK_PERIOD = 50e-9
 WINDOW = 32 * CLOCK_PERIOD
 SUPPLY_RAMP = 1e-6
+PACING_SPAN = 0.3e-6
+PACING_STEP = 50e-12
 RESET_HOLD = 10e-6
 RELEASE = SUPPLY_RAMP + RESET_HOLD
 TONE_START = RELEASE + 240 * CLOCK_PERIOD
@@ -142,6 +144,16 @@ def compile_logic(env):
     return image
 
 
+def pacing_source():
+    # Breakpoints every 50 ps while the bias starts after the supply ramp: with
+    # trtol 7 gear otherwise steps over the start-up and stops in a replica
+    # comparator npn with a time step too small.
+    times = np.arange(SUPPLY_RAMP, SUPPLY_RAMP + PACING_SPAN, PACING_STEP)
+    points = ["0 0"] + [f"{t:.6e} {0.001 * (index % 2):g}" for index, t in enumerate(times)]
+    rows = [" ".join(points[index:index + 6]) for index in range(0, len(points), 6)]
+    return "Vpace pace 0 pwl(\n+ " + "\n+ ".join(rows) + ")\nRpace pace 0 1meg"
+
+
 def tone_source(side):
     # PWL points every 0.2 ns in the tone part only, so that gear keeps the
     # 70 MHz amplitude there and may take long steps before it.
@@ -192,6 +204,7 @@ Aout [error_d done_d en_d c5_d c4_d c3_d c2_d c1_d c0_d]
 * input tones, 50 ohm per side
 {source_p}
 {source_n}
+{pacing_source()}
 Rsrcp srcp inp 50
 Rsrcn srcn inn 50
 

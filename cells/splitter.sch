@@ -25,23 +25,23 @@ C {lab_pin.sym} 920 -30 0 0 {name=l_XRinp_P lab=inp}
 C {lab_pin.sym} 920 30 0 0 {name=l_XRinp_M lab=groundp}
 T {2.6 kOhm with source, unity gain} 980 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1440 0 0 0 {name=Qbasepa model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1460 -30 0 0 {name=l_XQbasepa_C lab=kp}
+C {lab_pin.sym} 1460 -30 0 0 {name=l_XQbasepa_C lab=cascodep}
 C {lab_pin.sym} 1420 0 0 1 {name=l_XQbasepa_B lab=cml}
 C {lab_pin.sym} 1460 30 0 0 {name=l_XQbasepa_E lab=groundp}
 C {lab_pin.sym} 1460 0 0 0 {name=l_XQbasepa_S lab=vss}
 T {4 units, virtual ground match} 1500 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1960 0 0 0 {name=Qbasepb model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1980 -30 0 0 {name=l_XQbasepb_C lab=kp}
+C {lab_pin.sym} 1980 -30 0 0 {name=l_XQbasepb_C lab=cascodep}
 C {lab_pin.sym} 1940 0 0 1 {name=l_XQbasepb_B lab=cml}
 C {lab_pin.sym} 1980 30 0 0 {name=l_XQbasepb_E lab=groundp}
 C {lab_pin.sym} 1980 0 0 0 {name=l_XQbasepb_S lab=vss}
 C {sg13g2_pr/npn13G2.sym} 2480 0 0 0 {name=Qbasepc model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 2500 -30 0 0 {name=l_XQbasepc_C lab=kp}
+C {lab_pin.sym} 2500 -30 0 0 {name=l_XQbasepc_C lab=cascodep}
 C {lab_pin.sym} 2460 0 0 1 {name=l_XQbasepc_B lab=cml}
 C {lab_pin.sym} 2500 30 0 0 {name=l_XQbasepc_E lab=groundp}
 C {lab_pin.sym} 2500 0 0 0 {name=l_XQbasepc_S lab=vss}
 C {sg13g2_pr/npn13G2.sym} 3000 0 0 0 {name=Qbasepd model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 3020 -30 0 0 {name=l_XQbasepd_C lab=kp}
+C {lab_pin.sym} 3020 -30 0 0 {name=l_XQbasepd_C lab=cascodep}
 C {lab_pin.sym} 2980 0 0 1 {name=l_XQbasepd_B lab=cml}
 C {lab_pin.sym} 3020 30 0 0 {name=l_XQbasepd_E lab=groundp}
 C {lab_pin.sym} 3020 0 0 0 {name=l_XQbasepd_S lab=vss}
@@ -51,10 +51,10 @@ C {lab_pin.sym} 380 260 0 1 {name=l_XMcommonp_G lab=cpl}
 C {lab_pin.sym} 420 230 0 0 {name=l_XMcommonp_S lab=vdd}
 C {lab_pin.sym} 420 260 0 0 {name=l_XMcommonp_B lab=vdd}
 T {unit source, common current} 460 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 920 260 0 0 {name=Ckp model=cap_cmim spiceprefix=X w=5u l=5u m=1}
+C {sg13g2_pr/cap_cmim.sym} 920 260 0 0 {name=Ckp model=cap_cmim spiceprefix=X w=8u l=8u m=1}
 C {lab_pin.sym} 920 230 0 0 {name=l_XCkp_c0 lab=kp}
-C {lab_pin.sym} 920 290 0 0 {name=l_XCkp_c1 lab=vss}
-T {loop compensation at k} 980 240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 290 0 0 {name=l_XCkp_c1 lab=kzerop}
+T {loop compensation at k, with its zero resistor} 980 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1440 260 0 0 {name=Mfollowp model=sg13_hv_nmos spiceprefix=X w=4u l=2u ng=1 m=1}
 C {lab_pin.sym} 1460 230 0 0 {name=l_XMfollowp_D lab=vdd}
 C {lab_pin.sym} 1420 260 0 1 {name=l_XMfollowp_G lab=kp}
@@ -121,23 +121,23 @@ C {lab_pin.sym} 1440 750 0 0 {name=l_XRinn_P lab=inn}
 C {lab_pin.sym} 1440 810 0 0 {name=l_XRinn_M lab=groundn}
 T {2.6 kOhm with source, unity gain} 1500 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1960 780 0 0 {name=Qbasena model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1980 750 0 0 {name=l_XQbasena_C lab=kn}
+C {lab_pin.sym} 1980 750 0 0 {name=l_XQbasena_C lab=cascoden}
 C {lab_pin.sym} 1940 780 0 1 {name=l_XQbasena_B lab=cml}
 C {lab_pin.sym} 1980 810 0 0 {name=l_XQbasena_E lab=groundn}
 C {lab_pin.sym} 1980 780 0 0 {name=l_XQbasena_S lab=vss}
 T {4 units, virtual ground match} 2020 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 2480 780 0 0 {name=Qbasenb model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 2500 750 0 0 {name=l_XQbasenb_C lab=kn}
+C {lab_pin.sym} 2500 750 0 0 {name=l_XQbasenb_C lab=cascoden}
 C {lab_pin.sym} 2460 780 0 1 {name=l_XQbasenb_B lab=cml}
 C {lab_pin.sym} 2500 810 0 0 {name=l_XQbasenb_E lab=groundn}
 C {lab_pin.sym} 2500 780 0 0 {name=l_XQbasenb_S lab=vss}
 C {sg13g2_pr/npn13G2.sym} 3000 780 0 0 {name=Qbasenc model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 3020 750 0 0 {name=l_XQbasenc_C lab=kn}
+C {lab_pin.sym} 3020 750 0 0 {name=l_XQbasenc_C lab=cascoden}
 C {lab_pin.sym} 2980 780 0 1 {name=l_XQbasenc_B lab=cml}
 C {lab_pin.sym} 3020 810 0 0 {name=l_XQbasenc_E lab=groundn}
 C {lab_pin.sym} 3020 780 0 0 {name=l_XQbasenc_S lab=vss}
 C {sg13g2_pr/npn13G2.sym} 400 1040 0 0 {name=Qbasend model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 420 1010 0 0 {name=l_XQbasend_C lab=kn}
+C {lab_pin.sym} 420 1010 0 0 {name=l_XQbasend_C lab=cascoden}
 C {lab_pin.sym} 380 1040 0 1 {name=l_XQbasend_B lab=cml}
 C {lab_pin.sym} 420 1070 0 0 {name=l_XQbasend_E lab=groundn}
 C {lab_pin.sym} 420 1040 0 0 {name=l_XQbasend_S lab=vss}
@@ -147,10 +147,10 @@ C {lab_pin.sym} 900 1040 0 1 {name=l_XMcommonn_G lab=cpl}
 C {lab_pin.sym} 940 1010 0 0 {name=l_XMcommonn_S lab=vdd}
 C {lab_pin.sym} 940 1040 0 0 {name=l_XMcommonn_B lab=vdd}
 T {unit source, common current} 980 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1440 1040 0 0 {name=Ckn model=cap_cmim spiceprefix=X w=5u l=5u m=1}
+C {sg13g2_pr/cap_cmim.sym} 1440 1040 0 0 {name=Ckn model=cap_cmim spiceprefix=X w=8u l=8u m=1}
 C {lab_pin.sym} 1440 1010 0 0 {name=l_XCkn_c0 lab=kn}
-C {lab_pin.sym} 1440 1070 0 0 {name=l_XCkn_c1 lab=vss}
-T {loop compensation at k} 1500 1020 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1440 1070 0 0 {name=l_XCkn_c1 lab=kzeron}
+T {loop compensation at k, with its zero resistor} 1500 1020 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1960 1040 0 0 {name=Mfollown model=sg13_hv_nmos spiceprefix=X w=4u l=2u ng=1 m=1}
 C {lab_pin.sym} 1980 1010 0 0 {name=l_XMfollown_D lab=vdd}
 C {lab_pin.sym} 1940 1040 0 1 {name=l_XMfollown_G lab=kn}
@@ -350,3 +350,89 @@ C {sg13g2_pr/cap_cmim.sym} 2480 2600 0 0 {name=Ccml model=cap_cmim spiceprefix=X
 C {lab_pin.sym} 2480 2570 0 0 {name=l_XCcml_c0 lab=cml}
 C {lab_pin.sym} 2480 2630 0 0 {name=l_XCcml_c1 lab=vss}
 T {level loop dominant pole} 2540 2580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 2600 0 0 {name=Mcascodep model=sg13_hv_nmos spiceprefix=X w=20u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 3020 2570 0 0 {name=l_XMcascodep_D lab=kp}
+C {lab_pin.sym} 2980 2600 0 1 {name=l_XMcascodep_G lab=cascodegatep}
+C {lab_pin.sym} 3020 2630 0 0 {name=l_XMcascodep_S lab=cascodep}
+C {lab_pin.sym} 3020 2600 0 0 {name=l_XMcascodep_B lab=vss}
+T {wide, weak inversion leaves the drain room} 3060 2580 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 400 2860 0 0 {name=Cwcascodep model=cparasitic spiceprefix=X C=2f}
+C {lab_pin.sym} 400 2830 0 0 {name=l_XCwcascodep_c0 lab=cascodep}
+C {lab_pin.sym} 400 2890 0 0 {name=l_XCwcascodep_c1 lab=vss}
+T {estimated wire load} 460 2840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 920 2860 0 0 {name=Mclampp model=sg13_hv_nmos spiceprefix=X w=1u l=1u ng=1 m=1}
+C {lab_pin.sym} 940 2830 0 0 {name=l_XMclampp_D lab=cascodep}
+C {lab_pin.sym} 900 2860 0 1 {name=l_XMclampp_G lab=cascodep}
+C {lab_pin.sym} 940 2890 0 0 {name=l_XMclampp_S lab=groundp}
+C {lab_pin.sym} 940 2860 0 0 {name=l_XMclampp_B lab=vss}
+T {off in operation, drains the collector if the emitter falls} 980 2840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1440 2860 0 0 {name=Rzerop model=rppd spiceprefix=X w=1u l=7.7u m=1 b=0 body=vss}
+C {lab_pin.sym} 1440 2830 0 0 {name=l_XRzerop_P lab=kzerop}
+C {lab_pin.sym} 1440 2890 0 0 {name=l_XRzerop_M lab=vss}
+T {2 kOhm zero holds 55 deg against the cascode pole} 1500 2840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1960 2860 0 0 {name=Mgatefollowp model=sg13_hv_pmos spiceprefix=X w=16u l=1u ng=1 m=1}
+C {lab_pin.sym} 1980 2890 0 0 {name=l_XMgatefollowp_D lab=vss}
+C {lab_pin.sym} 1940 2860 0 1 {name=l_XMgatefollowp_G lab=groundp}
+C {lab_pin.sym} 1980 2830 0 0 {name=l_XMgatefollowp_S lab=cascodeshiftp}
+C {lab_pin.sym} 1980 2860 0 0 {name=l_XMgatefollowp_B lab=cascodeshiftp}
+T {gate two VSG above the emitter, VCE 0.33 to 0.61 V} 2020 2840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2480 2860 0 0 {name=Mgatediodep model=sg13_hv_pmos spiceprefix=X w=16u l=1u ng=1 m=1}
+C {lab_pin.sym} 2500 2890 0 0 {name=l_XMgatediodep_D lab=cascodeshiftp}
+C {lab_pin.sym} 2460 2860 0 1 {name=l_XMgatediodep_G lab=cascodeshiftp}
+C {lab_pin.sym} 2500 2830 0 0 {name=l_XMgatediodep_S lab=cascodegatep}
+C {lab_pin.sym} 2500 2860 0 0 {name=l_XMgatediodep_B lab=cascodegatep}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 2860 0 0 {name=Mgatesourcep model=sg13_hv_pmos spiceprefix=X w=8u l=1u ng=1 m=1}
+C {lab_pin.sym} 3020 2890 0 0 {name=l_XMgatesourcep_D lab=cascodegatep}
+C {lab_pin.sym} 2980 2860 0 1 {name=l_XMgatesourcep_G lab=cascodebias}
+C {lab_pin.sym} 3020 2830 0 0 {name=l_XMgatesourcep_S lab=vdd}
+C {lab_pin.sym} 3020 2860 0 0 {name=l_XMgatesourcep_B lab=vdd}
+T {short and wide, low drop at 3.0 V} 3060 2840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 3120 0 0 {name=Mcascoden model=sg13_hv_nmos spiceprefix=X w=20u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 420 3090 0 0 {name=l_XMcascoden_D lab=kn}
+C {lab_pin.sym} 380 3120 0 1 {name=l_XMcascoden_G lab=cascodegaten}
+C {lab_pin.sym} 420 3150 0 0 {name=l_XMcascoden_S lab=cascoden}
+C {lab_pin.sym} 420 3120 0 0 {name=l_XMcascoden_B lab=vss}
+T {wide, weak inversion leaves the drain room} 460 3100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 920 3120 0 0 {name=Cwcascoden model=cparasitic spiceprefix=X C=2f}
+C {lab_pin.sym} 920 3090 0 0 {name=l_XCwcascoden_c0 lab=cascoden}
+C {lab_pin.sym} 920 3150 0 0 {name=l_XCwcascoden_c1 lab=vss}
+T {estimated wire load} 980 3100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 3120 0 0 {name=Mclampn model=sg13_hv_nmos spiceprefix=X w=1u l=1u ng=1 m=1}
+C {lab_pin.sym} 1460 3090 0 0 {name=l_XMclampn_D lab=cascoden}
+C {lab_pin.sym} 1420 3120 0 1 {name=l_XMclampn_G lab=cascoden}
+C {lab_pin.sym} 1460 3150 0 0 {name=l_XMclampn_S lab=groundn}
+C {lab_pin.sym} 1460 3120 0 0 {name=l_XMclampn_B lab=vss}
+T {off in operation, drains the collector if the emitter falls} 1500 3100 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1960 3120 0 0 {name=Rzeron model=rppd spiceprefix=X w=1u l=7.7u m=1 b=0 body=vss}
+C {lab_pin.sym} 1960 3090 0 0 {name=l_XRzeron_P lab=kzeron}
+C {lab_pin.sym} 1960 3150 0 0 {name=l_XRzeron_M lab=vss}
+T {2 kOhm zero holds 55 deg against the cascode pole} 2020 3100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2480 3120 0 0 {name=Mgatefollown model=sg13_hv_pmos spiceprefix=X w=16u l=1u ng=1 m=1}
+C {lab_pin.sym} 2500 3150 0 0 {name=l_XMgatefollown_D lab=vss}
+C {lab_pin.sym} 2460 3120 0 1 {name=l_XMgatefollown_G lab=groundn}
+C {lab_pin.sym} 2500 3090 0 0 {name=l_XMgatefollown_S lab=cascodeshiftn}
+C {lab_pin.sym} 2500 3120 0 0 {name=l_XMgatefollown_B lab=cascodeshiftn}
+T {gate two VSG above the emitter, VCE 0.33 to 0.61 V} 2540 3100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 3120 0 0 {name=Mgatedioden model=sg13_hv_pmos spiceprefix=X w=16u l=1u ng=1 m=1}
+C {lab_pin.sym} 3020 3150 0 0 {name=l_XMgatedioden_D lab=cascodeshiftn}
+C {lab_pin.sym} 2980 3120 0 1 {name=l_XMgatedioden_G lab=cascodeshiftn}
+C {lab_pin.sym} 3020 3090 0 0 {name=l_XMgatedioden_S lab=cascodegaten}
+C {lab_pin.sym} 3020 3120 0 0 {name=l_XMgatedioden_B lab=cascodegaten}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 3380 0 0 {name=Mgatesourcen model=sg13_hv_pmos spiceprefix=X w=8u l=1u ng=1 m=1}
+C {lab_pin.sym} 420 3410 0 0 {name=l_XMgatesourcen_D lab=cascodegaten}
+C {lab_pin.sym} 380 3380 0 1 {name=l_XMgatesourcen_G lab=cascodebias}
+C {lab_pin.sym} 420 3350 0 0 {name=l_XMgatesourcen_S lab=vdd}
+C {lab_pin.sym} 420 3380 0 0 {name=l_XMgatesourcen_B lab=vdd}
+T {short and wide, low drop at 3.0 V} 460 3360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 920 3380 0 0 {name=Mgatesink model=sg13_hv_nmos spiceprefix=X w=1u l=2u ng=1 m=1}
+C {lab_pin.sym} 940 3350 0 0 {name=l_XMgatesink_D lab=cascodebias}
+C {lab_pin.sym} 900 3380 0 1 {name=l_XMgatesink_G lab=vbn}
+C {lab_pin.sym} 940 3410 0 0 {name=l_XMgatesink_S lab=vss}
+C {lab_pin.sym} 940 3380 0 0 {name=l_XMgatesink_B lab=vss}
+T {quarter unit sink, I_o/4} 980 3360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 3380 0 0 {name=Mgatemirror model=sg13_hv_pmos spiceprefix=X w=8u l=1u ng=1 m=1}
+C {lab_pin.sym} 1460 3410 0 0 {name=l_XMgatemirror_D lab=cascodebias}
+C {lab_pin.sym} 1420 3380 0 1 {name=l_XMgatemirror_G lab=cascodebias}
+C {lab_pin.sym} 1460 3350 0 0 {name=l_XMgatemirror_S lab=vdd}
+C {lab_pin.sym} 1460 3380 0 0 {name=l_XMgatemirror_B lab=vdd}
+T {short and wide, low drop at 3.0 V} 1500 3360 0 0 0.2 0.2 {}

@@ -137,3 +137,32 @@ Whole-IP transient still an hour per corner with the CMOS-latch replica
   comparator transition, where the comparators' npns run with their base
   0.3 to 0.39 V above the collector. The fix is the replica of the plan, with
   small-swing current-mode logic inside the loop.
+
+Current-mode replica, first cut
+  A replica as the plan has it (npn hold pair steering each ramp's 2·I_o copy,
+  two npn13G2 gain stages with rppd loads and followers, a series-gated HBT
+  latch, thin-oxide switches on a 1.1 V rail, osc made outside the loop) was
+  drafted and run at code 28 with a quick bench of its own. It oscillated, at
+  298 edges per window at tt, but its loop delay ran from 0.09 ns at fast to
+  1.48 ns at slow, two hold npns reached 1.58 to 1.65 V collector-emitter at
+  fast and slow_cold, it drew 458 µA before the interface, and it still needed
+  15 points per ns with a third rejected. It also stopped with a time step too
+  small at the first comparator flip at reltol 1e-3, with or without
+  self-heating, and in the replica bench at tt at reltol 1e-4. At slow the
+  icomp current falls with VBE while V_T rises, so each stage has about 0.65 of
+  its gain at tt, and the rail ladder's shunt current collapses. The library
+  keeps the CMOS-latch replica. Two lessons carry over: an hv PMOS pair steering
+  2·I_o at CML swings leaks 3 to 11% to its off side, and a 20 to 80% ramp
+  slope hides the slow start of a ramp after its switch opens, so the replica
+  bench's delay must be taken from the ramp's linear part.
+
+Splitter virtual-ground npns without a cascode
+  The collectors of the Qbase devices sat on the high-impedance k node, so the
+  vce bench read 2.25 to 2.33 V at -40 °C. Each side now has an hv NMOS
+  cascode whose gate follows the virtual ground two PMOS VSG up, which keeps
+  VCE at 0.33 to 0.61 V over corners, temperature and 1.1 to 1.3 V of input
+  common mode, and a diode-connected clamp drains the cascode's source when the
+  virtual ground falls at power-up. The cascode's pole cut the virtual-ground
+  loop to 21.7° of margin. Bypass capacitors across the cascode restored it but
+  raised fc by more than 1%; the k capacitor grown to 8 µm and given a 2 kΩ
+  zero resistor gives 55.3° at tt with fc moved by -0.07%.

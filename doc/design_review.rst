@@ -77,14 +77,18 @@ The figures quoted are from ``signoff sim`` at tt unless a corner is named.
      - The input common mode was not tied to the splitter's virtual ground.
      - high
      - Common-mode loop in the splitter.
-     - splitter_cm_pm row needs the loop bench, which is built only for the
-       translinear draft (pending). The 1.1 and 1.3 V input common-mode
-       runs are not built yet (pending review-R8).
+     - splitter_cm_pm row from the loop bench, met at every corner (worst
+       71.5° at fast). The loop bench was also run by hand at 1.1 and 1.3 V
+       of input common mode at tt (77.9° and 77.0°), but no row or system
+       run holds those common modes yet (pending review-R8).
    * - R9
      - The constant-product loop gain grows 2.5 times at the signal peaks.
      - medium
      - Phase margin taken at the worst point of a DC input sweep.
-     - splitter_pm row, pending with the loop bench.
+     - splitter_pm row from the loop bench, swept from zero to 78 mV of
+       differential input (70 mV peak out), met at every corner (worst
+       53.2° at slow_cold, on the virtual-ground loop that the new cascode
+       added).
    * - R10
      - Two-input integrators at 16·I_o took the total to 2.85 mA.
      - high

@@ -24,15 +24,18 @@ the same capacitor type against a 20 MHz reference.
 
 ## Results
 
-Every analog block is now a transistor-level cell in the library. The system
+Every analog block is a transistor-level cell in the library. The system
 bench (`make system`) runs the whole IP from power-up through calibration by
-`cal_ctrl` in d_cosim to a tone pair, but its transient takes more than an hour
-of CPU per corner, so it is not in CI yet and its rows, function_tt among them,
-stand in `signoff/pending`. The figures below come from `signoff sim` of each
-bench, at tt unless a corner is named. CI runs only the benches that a row uses
-(startup, offset and vce), so the chain, replica and interface figures are not
-renewed by CI. Every figure is on the schematic (no block
-is drawn yet), at code 28 unless a code is named.
+`cal_ctrl` in d_cosim to a tone pair, but its transient takes about an hour of
+CPU per corner, so it is not in CI yet and its rows, function_tt among them,
+stand in `signoff/pending`. A shortened copy of its whole-IP transient (reset
+held 1 µs instead of 10 µs, the same cells, tt, run outside signoff from a
+scratch script) reached code 26 in 232 cycles with a roll-off of -2.93 dB from
+7 to 70 MHz, inside function_tt's -3.5 to -2.5 dB; it took 63 minutes. The
+figures below come from `signoff sim` of each bench, at tt unless a corner is
+named. CI runs the benches that a row uses (startup, offset, vce and loop), so
+the chain, replica and interface figures are not renewed by CI. Every figure is
+on the schematic (no block is drawn yet), at code 28 unless a code is named.
 
 | Figure | Value | Limit | Source and run |
 |---|---|---|---|
@@ -46,8 +49,9 @@ is drawn yet), at code 28 unless a code is named.
 | replica loop delay | 1.49 ns | 0.45 ns planned | replica bench, tt |
 | osc high and low time | 5.95 and 5.64 ns | at least 3 ns | replica bench, tt |
 | level shifter delay up and down, worst of vdd 3.6 V with vddd 1.08 V | 0.82 and 0.32 ns | | interface bench, tt |
-| output offset, 30 samples, 3σ | about 57 mV | 15 mV | offset bench, tt, not met |
-| largest npn13G2 VCE | 2.29 V at -40 °C | 1.5 V | vce bench, tt, not met (splitter's virtual-ground devices) |
+| output offset, 30 samples, 3σ | -61 and +66 mV | 15 mV | offset bench, tt, not met |
+| largest npn13G2 VCE | 1.44 V (slow_cold and slow, -40 °C) | 1.5 V | vce bench, every corner at -40 and 125 °C |
+| splitter loop phase margins, worst over the input sweep: product and virtual ground, input level | 53.2°, 71.5° | 45° | loop bench, every corner |
 | PTAT start-up | 0.34 µs | 5 µs | startup bench, every corner at -40 and 125 °C |
 | cal_ctrl: cycles to cal_done; testbench cases | 232; 47 cases, 0 failures | 256 | `make logic`, Icarus, outside signoff |
 | cal_ctrl: unknown outputs after reset | 0 | 0 | `make logic` reset test |
