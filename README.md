@@ -56,13 +56,14 @@ on the schematic (no block is drawn yet), at code 28 unless a code is named.
 | cal_ctrl: cycles to cal_done; testbench cases | 232; 47 cases, 0 failures | 256 | `make logic`, Icarus, outside signoff |
 | cal_ctrl: unknown outputs after reset | 0 | 0 | `make logic` reset test |
 
-CI wall time and bench CPU times: `.ci/run` took 567 s of wall time on a clean
-clone with an empty HOME (8 cores), of which the spec check took 533 s and the
-planted fault 21 s. Each vce run (whole IP, 2.3 µs) took about 6 minutes of CPU
-and each offset sample a few seconds at tt and up to a minute at -40 °C. The
-system bench is not in CI: its whole-IP transient ran for more than 66 minutes of
-CPU per corner without finishing, and the replica bench takes about 8 to 15
-minutes of CPU per corner for its three codes.
+CI wall time and bench CPU times: `.ci/run` took 753 s of wall time on a clean
+clone with an empty HOME (8 cores, shared with one other simulation), of which
+the spec check took 714 s and the planted fault 28 s. Each vce run (whole IP,
+2.3 µs) takes about 6 minutes of CPU, each loop corner about 2 minutes, and each
+offset sample a few seconds at tt and up to a minute at -40 °C. The system
+bench is not in CI: its whole-IP transient takes about an hour of CPU per
+corner, and the replica bench takes about 8 to 15 minutes of CPU per corner for
+its three codes.
 
 ## Running it
 
