@@ -116,34 +116,62 @@ module cal_ctrl #(
         return value;
     endfunction
 
+    // The counters' clear is asserted at once and released through two flops
+    // on their own osc edge, so that no counter leaves reset next to an osc edge.
+    // The window synchronizers take clear directly, since their first flop may
+    // resolve either way.
+    logic [1:0] rise_clear_sync, fall_clear_sync;
+    logic rise_clear, fall_clear;
+
+    always_ff @(posedge osc or posedge clear)
+        if (clear)
+            rise_clear_sync <= 2'b11;
+        else
+            rise_clear_sync <= {rise_clear_sync[0], 1'b0};
+
+    always_ff @(negedge osc or posedge clear)
+        if (clear)
+            fall_clear_sync <= 2'b11;
+        else
+            fall_clear_sync <= {fall_clear_sync[0], 1'b0};
+
+    assign rise_clear = rise_clear_sync[1];
+    assign fall_clear = fall_clear_sync[1];
+
     always_ff @(posedge osc or posedge clear)
         if (clear) begin
             rise_sync <= 1'b0;
             rise_window <= 1'b0;
-            rise_count <= '0;
-            rise_gray <= '0;
         end else begin
             rise_sync <= window;
             rise_window <= rise_sync;
-            if (rise_window) begin
-                rise_count <= increment(rise_count);
-                rise_gray <= to_gray(increment(rise_count));
-            end
+        end
+
+    always_ff @(posedge osc or posedge rise_clear)
+        if (rise_clear) begin
+            rise_count <= '0;
+            rise_gray <= '0;
+        end else if (rise_window) begin
+            rise_count <= increment(rise_count);
+            rise_gray <= to_gray(increment(rise_count));
         end
 
     always_ff @(negedge osc or posedge clear)
         if (clear) begin
             fall_sync <= 1'b0;
             fall_window <= 1'b0;
-            fall_count <= '0;
-            fall_gray <= '0;
         end else begin
             fall_sync <= window;
             fall_window <= fall_sync;
-            if (fall_window) begin
-                fall_count <= increment(fall_count);
-                fall_gray <= to_gray(increment(fall_count));
-            end
+        end
+
+    always_ff @(negedge osc or posedge fall_clear)
+        if (fall_clear) begin
+            fall_count <= '0;
+            fall_gray <= '0;
+        end else if (fall_window) begin
+            fall_count <= increment(fall_count);
+            fall_gray <= to_gray(increment(fall_count));
         end
 
     // Count transfer
