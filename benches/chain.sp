@@ -11,8 +11,8 @@ Vlow low 0 0
 Xptat iref vdd 0 ptat
 Xdac iref low vdd vdd vdd low low io vdd 0 dac
 Xbias io vbn vbp vcas icomp vdd 0 bias
-Vicomp icomp comp 0
-XMcomp comp comp 0 0 sg13_hv_nmos w=4u l=1u ng=1 m=1
+* icomp loaded by the replica's input as in the IP, the replica disabled
+Xreplica vbn vbp vcas icomp low osc vdd 0 replica
 
 * source, 50 ohm a side, and load
 Vip sp 0 dc 1.2 ac 0.5
@@ -76,5 +76,6 @@ meas ac fc_light when relative_light=-3
 let fc_unloaded_mhz = fc_light / 1e6
 let load_shift_pct = 100 * (ac1.fc_mhz / fc_unloaded_mhz - 1)
 print fc_unloaded_mhz load_shift_pct
+shell sh $ROOT/tools/ngspice_cpu.sh
 .endc
 .end

@@ -101,5 +101,6 @@ foreach run 1 2
 end
 
 print up_delay_ns down_delay_ns osc_duty_error_ns swing_error_pct
+shell sh $ROOT/tools/ngspice_cpu.sh
 .endc
 .end

@@ -11,8 +11,8 @@ Vlow low 0 0
 Xptat iref vdd 0 ptat
 Xdac iref low vdd vdd vdd low low io vdd 0 dac
 Xbias io vbn vbp vcas icomp vdd 0 bias
-Vicomp icomp comp 0
-XMcomp comp comp 0 0 sg13_hv_nmos w=4u l=1u ng=1 m=1
+* icomp loaded by the replica's input as in the IP, the replica disabled
+Xreplica vbn vbp vcas icomp low osc vdd 0 replica
 
 * shorted input through the source resistors, and load
 Vcm cm 0 1.2
@@ -27,5 +27,6 @@ Cloadn outn 0 1p
 op
 let offset_mv = (v(outp) - v(outn)) * 1000
 print offset_mv
+shell sh $ROOT/tools/ngspice_cpu.sh
 .endc
 .end

@@ -65,5 +65,6 @@ if tran1.settle_fast_us > settle_us
   let settle_us = tran1.settle_fast_us
 end
 print settle_us
+shell sh $ROOT/tools/ngspice_cpu.sh
 .endc
 .end

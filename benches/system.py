@@ -44,6 +44,7 @@ THD_PERIODS = 10
 
 SWEEP_ENABLE = 2e-6
 SWEEP_SETTLE = 0.3e-6
+SWEEP_SEGMENT = SWEEP_SETTLE + WINDOW
 
 # While the replica runs, gear at reltol 1e-3, or at 5e-4 with steps of 0.5 ns
 # or more, walks into a latch flip in one step and stops with a NaN temperature
@@ -263,19 +264,35 @@ def whole_ip(env):
         "rolloff_db": rolloff, "gain_7mhz_db": gains[0], "gain_70mhz_db": gains[1],
         "cal_cycles": cycles, "code": code, "cal_error": int(error[-1] > vddd / 2),
         "cal_done_us": finished[0] * 1e6, "cpu_system_s": cpu,
+        "cpu_system_per_us_s": cpu / (time_axis[-1] * 1e6),
     }
 
 
 # Forced sweep of the replica
 
-def sweep_deck(env, code):
+def code_steps(env, codes, suffix=""):
+    # One PWL per bit: each code holds for a settle and a window, the replica running throughout
+    edge = 0.2e-9
+    lines = []
+    for bit, name in zip(range(5, -1, -1), CODE_BITS):
+        points = []
+        for index, code in enumerate(codes):
+            level = env["vdd"] if code >> bit & 1 else 0.0
+            begin = SWEEP_ENABLE + index * SWEEP_SEGMENT
+            points.append(f"{begin + (edge if index else 0):.6e} {level:g}")
+            points.append(f"{begin + SWEEP_SEGMENT:.6e} {level:g}")
+        lines.append(f"V{name}{suffix} {name}{suffix} 0 pwl(0 {points[0].split()[1]} {' '.join(points)})")
+    return "\n".join(lines)
+
+
+def sweep_deck(env, codes):
     vdd = env["vdd"]
-    stop = SWEEP_ENABLE + SWEEP_SETTLE + WINDOW + 20e-9
+    stop = SWEEP_ENABLE + len(codes) * SWEEP_SEGMENT
     code_hv = " ".join(CODE_BITS)
-    return deck_head(env, f"replica at code {code}", options=OSCILLATOR_OPTIONS) + f"""
+    return deck_head(env, f"replica at codes {' '.join(map(str, codes))}", options=OSCILLATOR_OPTIONS) + f"""
 Vdd vdd 0 pwl(0 0 {SUPPLY_RAMP} {vdd})
 Vddd vddd 0 pwl(0 0 {SUPPLY_RAMP} {env['vddd']})
-{code_sources(env, code)}
+{code_steps(env, codes)}
 Ven en 0 pwl(0 0 {SWEEP_ENABLE} 0 {SWEEP_ENABLE + 0.2e-9} {vdd})
 Xcalib {code_hv} en osc vbn vbp vcas vdd 0 calib
 
@@ -285,48 +302,47 @@ Xinterface {" ".join("0" for _ in CODE_BITS)} 0 osc_lv {" ".join(f"{name}_x" for
 .control
 save v(osc)
 tran 1n {stop:.6e} 0 {MAX_STEP} uic
-wrdata osc_{code}.txt v(osc)
+wrdata osc_sweep.txt v(osc)
 .endc
 .end
 """
 
 
-def replica_count(env, code):
-    cpu = run_ngspice(env, f"sweep_{code}", sweep_deck(env, code))
-    table = read_wrdata(env["dir"] / f"osc_{code}.txt", 2)
-    start = SWEEP_ENABLE + SWEEP_SETTLE
-    count = measure.count_edges(table[:, 0], table[:, 1], env["vdd"] / 2, start, start + WINDOW)
-    rate = measure.edge_rate(table[:, 0], table[:, 1], env["vdd"] / 2, start, start + WINDOW, WINDOW)
-    return count, rate, cpu
+def replica_counts(env, codes, counts, rates):
+    cpu = run_ngspice(env, "sweep", sweep_deck(env, codes))
+    table = read_wrdata(env["dir"] / "osc_sweep.txt", 2)
+    for index, code in enumerate(codes):
+        start = SWEEP_ENABLE + index * SWEEP_SEGMENT + SWEEP_SETTLE
+        counts[code] = measure.count_edges(table[:, 0], table[:, 1], env["vdd"] / 2, start, start + WINDOW)
+        rates[code] = measure.edge_rate(table[:, 0], table[:, 1], env["vdd"] / 2, start, start + WINDOW, WINDOW)
+    oscillating = len(codes) * SWEEP_SEGMENT * 1e6
+    return cpu, oscillating
 
 
 def forced_sweep(env, reached):
-    counts, rates, cpu = {}, {}, 0.0
-
-    def measure_code(code):
-        nonlocal cpu
-        counts[code], rates[code], spent = replica_count(env, code)
-        cpu += spent
-
-    for code in range(max(reached - 1, 0), min(reached + 1, 63) + 1):
-        measure_code(code)
-    # widen the sweep until it brackets the best code
-    while True:
+    counts, rates = {}, {}
+    cpu, oscillating = replica_counts(env, list(range(max(reached - 1, 0), min(reached + 1, 63) + 1)),
+                                      counts, rates)
+    # widen the sweep until it brackets the best code, three codes a deck
+    for attempt in range(5):
         codes = sorted(rates)
         low, high = codes[0], codes[-1]
         if low > 0 and not measure.keep_trial(rates[low], low, TARGET):
-            measure_code(low - 1)
+            more = list(range(low - 1, max(low - 4, -1), -1))
         elif high < 63 and measure.keep_trial(rates[high], high, TARGET):
-            measure_code(high + 1)
+            more = list(range(high + 1, min(high + 4, 64)))
         else:
             break
-        if len(rates) > 12:
-            raise BenchError("forced sweep: no best code within 12 codes")
+        if attempt == 4:
+            raise BenchError("forced sweep: no best code within 15 codes")
+        spent, simulated = replica_counts(env, more, counts, rates)
+        cpu += spent
+        oscillating += simulated
 
     codes = sorted(rates)
     best = measure.best_code(codes, [rates[code] for code in codes], TARGET)
     figures = {"window_edges": counts[reached], "best_code": best, "code_error_lsb": abs(reached - best),
-               "cpu_sweep_s": cpu}
+               "cpu_sweep_s": cpu, "cpu_sweep_per_us_s": cpu / oscillating}
     for code in codes:
         figures[f"edges_code{code}"] = rates[code]
     return figures

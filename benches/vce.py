@@ -9,6 +9,10 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from prefilter.netlist import subcircuits, transistors  # noqa: E402
+
 LEVELS = ["first_order", "biquad_a", "biquad_b", "chain", "calib", "prefilter"]
 CODE = 28
 SUPPLY_RAMP = 1e-6
@@ -23,57 +27,6 @@ COMMON_MODE = 1.2
 
 class BenchError(Exception):
     pass
-
-
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(";")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line.strip())
-    return lines
-
-
-def subcircuits(paths):
-    found = {}
-    for path in paths:
-        name = None
-        for line in logical_lines(Path(path).read_text()):
-            fields = line.lower().split()
-            if fields[0] == ".subckt":
-                name = fields[1]
-                ports = [field for field in fields[2:] if "=" not in field]
-                found[name] = (ports, [])
-            elif fields[0] == ".ends":
-                name = None
-            elif name is not None and fields[0].startswith("x"):
-                found[name][1].append(fields)
-    return found
-
-
-def transistors(library, cell, prefix, nets):
-    """Collector and emitter node of every npn13G2 below an instance, in ngspice names."""
-    ports, instances = library[cell]
-    mapping = dict(zip(ports, nets))
-
-    def node(net):
-        if net == "0" or net == "gnd":
-            return "0"
-        return mapping.get(net, prefix + net)
-
-    found = []
-    for fields in instances:
-        model = [field for field in fields[1:] if "=" not in field][-1]
-        pins = [field for field in fields[1:] if "=" not in field][:-1]
-        if model == "npn13g2":
-            found.append((prefix + fields[0], node(pins[0]), node(pins[2])))
-        elif model in library:
-            found += transistors(library, model, f"{prefix}{fields[0]}.", [node(pin) for pin in pins])
-    return found
 
 
 def deck(env, devices):

@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before design work by reading and hand calculation, and
-each finding below changed it. Later readings added R15 to R25. The table
+each finding below changed it. Later readings added R15 to R37. The table
 names the test or run that covers each finding and where it stands. A test
 that is not built, or a figure that is missed, stands in ``signoff/pending``.
 The figures quoted are from ``signoff sim`` at tt unless a corner is named.
@@ -190,3 +190,95 @@ The figures quoted are from ``signoff sim`` at tt unless a corner is named.
      - high
      - Not chosen yet between cross-coupled integrators and a level servo.
      - offset row (pending); THD in mismatch samples is pending review-R25.
+   * - R26
+     - The splitter holds its product with a slow loop, so each integrator
+       half is class A in the band and the idle noise is the quiescent
+       noise (633 µVrms at tt).
+     - high
+     - Translinear input stage exact at every instant, integrators wired
+       class AB, npn13G2 followers for every level shift on a log path, m
+       printed.
+     - noise row at every corner with each block's share; the 70 MHz,
+       140 mVpp tone (R22, R23). Pending review-R26.
+   * - R27
+     - Reference and tail npn share one VBE, so at 125 °C the reference
+       npn saturates at every process and the chain loses 16 to 22 dB.
+     - high
+     - npn13G2 follower between the reference npn's collector and the
+       tail's base on a sink near I_o/8.
+     - chain bench gain at slow and at ff, 3.6 V, 125 °C against tt; vce
+       row. Pending chain-slow.
+   * - R28
+     - One ΔVBE cannot give ln 256 and 10.5·V_T at once, so a charge phase
+       lasted 4.4 ns and every picosecond of delay weighed twice.
+     - high
+     - Two stacked ln 256 cells, charge current for an 8 to 10 ns phase.
+     - replica bench: threshold over V_T, period and edges at every corner.
+       Pending review-R28.
+   * - R29
+     - Comparator mirror starting from zero current and a rail-to-rail
+       latch gave 1.06 ns of delay per half period, fc -3.2% at fast, and
+       a NaN stop at fast, -40 °C.
+     - high
+     - Delay at most 0.3 ns within ±40 ps over corners, HBT current-mode
+       latch and steering, no npn13G2 driven fully off.
+     - replica bench delay at every corner; system bench at fast runs to
+       its end. Pending review-R5 and review-R18.
+   * - R30
+     - Log-level errors reach the output at 1.9 mV per mV, so repeated
+       units alone cannot reach 15 mV at 3σ.
+     - high
+     - Continuous-time DC servo from the output to the expander's
+       reference, corner near 5 kHz; splitter followers in groups of four.
+     - offset row at every corner; the servo's phase margin as a row of
+       the project's own. Pending review-R30.
+   * - R31
+     - Chain and offset benches loaded icomp with an NMOS diode, so the
+       bias cell's comparator npn was off with 1.6 to 2.1 V across it.
+     - medium
+     - Benches load icomp with the replica's input, as in the IP.
+     - chain, offset and loop benches instantiate the replica with en low;
+       chain bench at tt unchanged (gain -0.95 dB, fc 71.9 MHz). Done.
+   * - R32
+     - The system bench took about an hour of CPU per corner, and CI near
+       300 minutes of CPU would not finish on two cores.
+     - high
+     - A replica cheap to simulate, one sweep deck for all forced codes,
+       30 minutes per corner, 200 minutes for the whole of CI.
+     - system bench prints cpu_system_per_us_s and cpu_sweep_per_us_s; CI
+       prints its total CPU and each bench's. Pending review-R32.
+   * - R33
+     - The cross-coupled damped integrator lacks the cross source, and a
+       cross-coupled pair has no control of the sum of its states.
+     - high
+     - Cross source in each damped integrator and a slow loop per pair, or
+       pseudo-differential halves.
+     - wiring comparison on one section. Pending review-R33.
+   * - R34
+     - One ln 256 cell with 2.6 mV σ comparators gives 3.8% of fc at 3σ.
+     - high
+     - Two stacked ln 256 cells, charge current for the wiring's
+       capacitor.
+     - replica bench; fc_mismatch row (pending).
+   * - R35
+     - Block budgets left out the follower lifts and restored sources.
+     - high
+     - Lift sinks near I_o/8, every block budgeted again at the settled
+       I_o.
+     - idd row (pending); chain bench block currents. Pending review-R35.
+   * - R36
+     - An output servo removes only DC: a level error ahead of the first
+       pseudo-differential integrator leaks the splitter's common mode as
+       HD2 (2.3% at 3σ).
+     - high
+     - Wiring chosen on THD in mismatch samples; a second slow loop where
+       the pseudo-differential wiring stays.
+     - THD at 100 and 140 mVpp in 10 mismatch samples, a row of the
+       project's own. Pending review-R25.
+   * - R37
+     - The 25-minute system bench ignored the chain's 52 s per simulated
+       µs while the replica runs.
+     - medium
+     - 30 minutes per corner, calibration path near 35 s/µs.
+     - system bench CPU per corner and per simulated µs. Pending
+       review-R32.
