@@ -221,7 +221,7 @@ Xip inp inn outp outn {code_lv} osc_en_lv osc_lv vdd vddd 0 prefilter
 {output_load()}
 
 .control
-save v(outp) v(outn) v(srcp) v(srcn) v(clk) v(rst_n) v(cal_done) v(cal_error) {" ".join(f"v({n}_lv)" for n in CODE_BITS)}
+save i(Vdd) v(outp) v(outn) v(srcp) v(srcn) v(clk) v(rst_n) v(cal_done) v(cal_error) {" ".join(f"v({n}_lv)" for n in CODE_BITS)}
 * ngspice drops trtol to 1 once code models are present, which doubles the
 * replica's points; the analog default of 7 is restored
 set xtrtol=7
@@ -229,6 +229,7 @@ tran 1n {stop:.9e} 0 {MAX_STEP} uic
 let vout = v(outp) - v(outn)
 let vin = v(srcp) - v(srcn)
 wrdata tones.txt vout vin
+wrdata supply.txt i(Vdd)
 wrdata logic.txt v(clk) v(rst_n) v(cal_done) v(cal_error) {" ".join(f"v({n}_lv)" for n in CODE_BITS)}
 .endc
 .end
@@ -256,6 +257,11 @@ def whole_ip(env):
     cycles = measure.clock_cycles(time_axis, clock, vddd / 2, release[0], finished[0])
     code = int(sum(1 << (5 - index) for index in range(6) if bits[-1, index] > vddd / 2))
 
+    # vdd current while the search runs, from the first window to cal_done
+    supply = read_wrdata(env["dir"] / "supply.txt", 2)
+    searching = (supply[:, 0] >= release[0] + 18 * CLOCK_PERIOD) & (supply[:, 0] <= finished[0])
+    idd_vdd = -np.trapezoid(supply[searching, 1], supply[searching, 0]) / np.ptp(supply[searching, 0])
+
     tones = read_wrdata(env["dir"] / "tones.txt", 4)
     start = TONE_START + TONE_SETTLE
     stop = start + TONE_PERIODS / TONES[0]
@@ -263,7 +269,7 @@ def whole_ip(env):
     return {
         "rolloff_db": rolloff, "gain_7mhz_db": gains[0], "gain_70mhz_db": gains[1],
         "cal_cycles": cycles, "code": code, "cal_error": int(error[-1] > vddd / 2),
-        "cal_done_us": finished[0] * 1e6, "cpu_system_s": cpu,
+        "cal_done_us": finished[0] * 1e6, "idd_vdd_calibrating_ma": idd_vdd * 1e3, "cpu_system_s": cpu,
         "cpu_system_per_us_s": cpu / (time_axis[-1] * 1e6),
     }
 
