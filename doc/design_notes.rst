@@ -188,3 +188,18 @@ Replica preamp npns in saturation
   tt then reads 281 edges at code 28 and 1.37 ns of loop delay, against 276 and
   1.49 ns before, so cal_ctrl's TARGET moved from 270 to 276, the forced
   sweep's count at code 26 at tt (system bench runs, ``signoff sim``).
+
+Counter clear released asynchronously to osc
+  cal_ctrl's clear came from the clk domain and reset the osc-domain counters
+  directly, so its release could land next to an osc edge and leave a counter
+  flop metastable. The counters now take a clear that is asserted at once and
+  released through two flops on their own osc edge. The window synchronizers
+  keep the direct clear, so the count is unchanged: 47 cases and 0 failures in
+  ``make logic``, 0 unknown outputs in the reset test.
+
+Chain fixture without a shunt at the corners
+  The chain bench took the system bench's fixture options, whose 1 TΩ shunt on
+  every node lets the fixture settle at code 26 at tt. At slow and fast the
+  operating point of the chain at code 28 with the replica's input on icomp
+  then failed through gmin and source stepping. Without the shunt it converges
+  at tt, slow, fast and slow_cold, so the chain and thd benches run without it.
