@@ -188,3 +188,41 @@ Replica preamp npns in saturation
   tt then reads 281 edges at code 28 and 1.37 ns of loop delay, against 276 and
   1.49 ns before, so cal_ctrl's TARGET moved from 270 to 276, the forced
   sweep's count at code 26 at tt (system bench runs, ``signoff sim``).
+
+Translinear product referred to the common mode
+  In the first translinear draft the reference stack of the product loop stood
+  on a replica of the virtual grounds' common mode, so each half's product moved
+  with its own virtual ground. The second draft gives each half its own stack of
+  two junctions at I_o/2, standing on that half's virtual ground, which takes the
+  ground's swing out of i_1·i_2. The stack current enters the virtual ground and
+  a matching degenerated sink takes it out again.
+
+Weak-side pole in the translinear split
+  Inside each virtual-ground loop the source junction is driven from the emitter
+  of the loop junction, which carries the copy of the sink current. At the weak
+  sink peak that node runs on a few µA while the source path carries most of the
+  loop gain, so a pole near 250 MHz enters the loop. With the stack on its own
+  ground the loop bench read -55° on the weak side at tt. A compensation
+  capacitor of 24 µm square on k brings it to 37° at tt and 16° at slow_cold,
+  but the loop's unity gain falls to about 80 MHz and the chain's fc to
+  53.6 MHz. Doubling the copy current and raising the follower current on the
+  sink bases did not move the pole enough. Not fixed: a faster weak node (fewer
+  units on it) or a split whose weak current never drives a loop node is needed.
+
+Virtual-ground loop error distorts the split
+  The compensation capacitor on k must swing by the log of the sink current, and
+  its current is taken from the sense junction, so the split is short by
+  C·dv_k/dt·(1 + 1/(g_m·R_in)). The log waveform is rich in odd harmonics, so the
+  error is mostly third harmonic. With the 24 µm capacitor the chain read 6.0% THD
+  at 114 mVpp and 8.4% at 164 mVpp (tt, 20 MHz, scratch expander). Returning the
+  capacitor to the virtual ground instead of vss cuts the error to
+  C·dv_k/dt/(g_m·R_in), but left the weak side at 14° of margin. The loop needs
+  a unity gain well above 1 GHz at every signal level, or an error that does not
+  depend on the log swing.
+
+Operating point of the second translinear draft
+  At slow and fast the loop bench's operating point of the second draft fails
+  (bias off, virtual grounds off the input level), and at tt it fails in the
+  chain when the log junctions or the expander's level junctions change in size.
+  The draft needs nodesets or a start-up path before any corner figure of it
+  can be trusted.

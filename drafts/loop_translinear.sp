@@ -1,81 +1,154 @@
-* splitter loop gains over a DC differential input sweep
+* translinear splitter draft: loop gains over a DC differential input sweep, code 28
+* It runs with drafts/splitter_translinear.spice in place of the library splitter.
+.include $ROOT/spice/first_order.spice
 .param vcm=1.2 vd=0
 .option method=gear reltol=1e-4
 
 * bias at code 28
 Vdd vdd 0 {vdd}
+Vlow low 0 0
 Xptat iref vdd 0 ptat
-Vc5 c5 0 0
-Vc4 c4 0 {vdd}
-Vc3 c3 0 {vdd}
-Vc2 c2 0 {vdd}
-Vc1 c1 0 0
-Vc0 c0 0 0
-Xdac iref c5 c4 c3 c2 c1 c0 io vdd 0 dac
+Xdac iref low vdd vdd vdd low low io vdd 0 dac
 Xbias io vbn vbp vcas icomp vdd 0 bias
-Vicomp icomp 0 1.5
+Vicomp icomp comp 0
+XMcomp comp comp 0 0 sg13_hv_nmos w=4u l=1u ng=1 m=1
 
-* 50 Ohm source, first integrator's input load
+* 50 Ohm source, first-order section as the load
+Vcm cm 0 {vcm}
 Vsp sp 0 dc {vcm+vd/2}
 Vsn sn 0 dc {vcm-vd/2}
 Rsp sp inp 50
 Rsn sn inn 50
 Xsplitter inp inn lp ln vbn vbp vcas vdd 0 splitter
-Clp lp 0 100f
-Cln ln 0 100f
+Xfirst lp ln outp outn vbn vbp vcas vdd 0 first_order
 
-* Each loop is opened at its high-impedance node: a 1 F capacitor forces the node at AC and
-* leaves its DC free, and a second 1 F capacitor on the return path's input removes the return.
-* The loop gain is the ratio of the two drive currents less one.
-Vdrivep drivep 0 dc 0 ac 1
-Cdrivep drivep xsplitter.kp 1e-18
-Ckillp xsplitter.groundp 0 1e-18
-Vdriven driven 0 dc 0 ac 1
-Cdriven driven xsplitter.kn 1e-18
-Ckilln xsplitter.groundn 0 1e-18
-Vdrivecm drivecm 0 dc 0 ac 1
-Cdrivecm drivecm xsplitter.vcommon 1e-18
-Ckillcm xsplitter.cmground 0 1e-18
+* Loops 1 and 2 hold the virtual grounds (k nodes), loop 3 the input level (vcommon). The translinear
+* split has no loop of its own: it sits inside each virtual-ground loop and its gain is in loops 1 and 2.
+* Current-ratio method: the node is held at 1 V AC through 1 F, which leaves its DC free, then held
+* again with the loop's return shorted at its input by a second 1 F. The returned current is the
+* difference of the two drive currents and the node's own admittance is the second one.
+* Loops 1 and 2 run with vcommon held at AC, so that the common-mode loop does not close around them.
+Vdrive1 drive1 0 dc 0 ac 1
+Cdrive1 drive1 xsplitter.kp 1e-18
+Ckill1 xsplitter.groundp 0 1e-18
+Vdrive2 drive2 0 dc 0 ac 1
+Cdrive2 drive2 xsplitter.kn 1e-18
+Ckill2 xsplitter.groundn 0 1e-18
+Vdrive3 drive3 0 dc 0 ac 1
+Cdrive3 drive3 xsplitter.vcommon 1e-18
+Ckill3 xsplitter.cmground 0 1e-18
+Choldcommon xsplitter.vcommon 0 1e-18
 
-.nodeset v(io)=2.05 v(iref)=1.28 v(vbn)=1.056 v(vbp)=2.05 v(vcas)=2.52 v(xbias.gdrv)=1.87 v(xbias.vbe)=0.745 v(xbias.vmid)=1.12
-.nodeset v(xsplitter.vcommon)=1.89 v(xsplitter.kp)=2.14 v(xsplitter.kn)=2.14 v(xsplitter.ap)=0.69 v(xsplitter.an)=0.69
-.nodeset v(xsplitter.groundp)=1.2 v(xsplitter.groundn)=1.2 v(xsplitter.product)=2.575 v(xsplitter.cascodebase)=1.776
-
+* The sweep ends at the DC input that gives the peak current of a 140 mVpp differential output:
+* 70 mV peak over the chain's passband gain of -0.95 dB at tt is 78 mV at the source.
 .control
-set pm = 180
-set cmpm = 180
+save v(cm) v(vbn) v(xsplitter.groundp) v(xsplitter.groundn) v(xsplitter.ap) v(xsplitter.an)
+save i(vdrive1) i(vdrive2) i(vdrive3)
+set pm = 1000
+set cmpm = 1000
 set fu = 0
 set cmfu = 0
-foreach value 0 0.024 0.048 0.072
-  alterparam vd = $value
+set broken = 0
+foreach input 0 0.013 0.026 0.039 0.052 0.065 0.078
+  alterparam vd = $input
   reset
-  foreach loop p n cm
+
+  * the operating point must hold each virtual ground at the input level and both sinks of the split on
+  op
+  let ground_error_p = abs(v(xsplitter.groundp) - v(cm))
+  let ground_error_n = abs(v(xsplitter.groundn) - v(cm))
+  let sink_level = min(v(xsplitter.ap), v(xsplitter.an))
+  let bias_level = v(vbn)
+
+  * each test passes only on a true comparison, so a NaN from a failed op counts as a failure
+  if ground_error_p < 0.03
+  else
+    echo loop: virtual ground p $&ground_error_p V off the input level at $input V
+    set broken = 1
+  end
+  if ground_error_n < 0.03
+  else
+    echo loop: virtual ground n $&ground_error_n V off the input level at $input V
+    set broken = 1
+  end
+  if sink_level > 0.4
+  else
+    echo loop: a sink of the split is off at $input V
+    set broken = 1
+  end
+  if bias_level > 0.5
+  else
+    echo loop: bias is off at $input V
+    set broken = 1
+  end
+
+  * a lost operating point ends the sweep, since every later point would take the slow transient path
+  if $broken = 1
+    break
+  end
+
+  foreach loop 1 2 3
+    if $loop < 3
+      alter choldcommon = 1
+    end
     alter cdrive$loop = 1
-    ac dec 10 1e4 1e10
+    ac dec 20 100 1e10
     let current = i(vdrive$loop)
-    set open = $curplot
+    set closed = $curplot
     alter ckill$loop = 1
-    ac dec 10 1e4 1e10
-    let gain = {$open}.current/i(vdrive$loop) - 1
+    ac dec 20 100 1e10
+    let local = -i(vdrive$loop)
+    let returned = i(vdrive$loop) - {$closed}.current
     alter cdrive$loop = 1e-18
     alter ckill$loop = 1e-18
-    let magnitude = mag(gain)
-    let phase = cph(gain)*180/pi
-    let point = 1
-    while magnitude[point] > 1
-      let point = point + 1
-      if point >= length(magnitude) - 1
-        break
-      end
+    alter choldcommon = 1e-18
+
+    * The returned current must oppose the drive at DC. Its phase is followed from there, while the
+    * node's own admittance, nearly a capacitance, keeps its principal phase: the node's conductance
+    * is tiny and of either sign, and would flip the reference of a phase taken from the ratio.
+    let magnitude = mag(returned) / mag(local)
+    let phase_returned = cph(returned) * 180 / pi
+    let phase_returned = phase_returned - 360 * floor(phase_returned[0] / 360 + 0.5)
+    let phase = phase_returned - ph(local) * 180 / pi
+    let dc_gain = magnitude[0]
+    if abs(phase_returned[0]) > 90
+      echo loop: $loop loop is not negative feedback at $input V
+      set broken = 1
     end
-    let margin = 180 + phase[point]
-    * a failed operating point leaves no loop gain, which must not pass as a wide margin
-    if magnitude[0] < 10
+
+    * every unity-gain crossing, interpolated in log frequency
+    let margin = 1000
+    let unity = 0
+    let crossings = 0
+    let count = length(magnitude)
+    let point = 1
+    while point < count
+      let previous = point - 1
+      let before = magnitude[previous]
+      let after = magnitude[point]
+      if (before - 1) * (after - 1) <= 0
+        if before <> after
+          let fraction = ln(before) / (ln(before) - ln(after))
+          let crossing_phase = phase[previous] + fraction * (phase[point] - phase[previous])
+          let low = ln(real(frequency[previous]))
+          let high = ln(real(frequency[point]))
+          let crossings = crossings + 1
+          if 180 + crossing_phase < margin
+            let margin = 180 + crossing_phase
+            let unity = exp(low + fraction * (high - low)) / 1e6
+          end
+        end
+      end
+      let point = point + 1
+    end
+    if crossings < 1
+      echo loop: $loop loop has no unity-gain crossing at $input V
+      set broken = 1
       let margin = 0
     end
-    let unity = real(frequency[point])/1e6
-    echo loop $loop at $value V: margin $&margin deg, unity gain $&unity MHz
-    if $loop eq cm
+    echo loop $loop at $input V: margin $&margin deg at $&unity MHz, dc gain $&dc_gain
+
+    if $loop = 3
       if margin < $cmpm
         set cmpm = "$&margin"
         set cmfu = "$&unity"
@@ -88,9 +161,14 @@ foreach value 0 0.024 0.048 0.072
     end
   end
 end
-echo phase_margin_deg = $pm
-echo unity_gain_mhz = $fu
-echo cm_phase_margin_deg = $cmpm
-echo cm_unity_gain_mhz = $cmfu
+
+if $broken = 0
+  echo phase_margin_deg = $pm
+  echo unity_gain_mhz = $fu
+  echo cm_phase_margin_deg = $cmpm
+  echo cm_unity_gain_mhz = $cmfu
+else
+  echo loop: no margins printed, see the lines above
+end
 .endc
 .end

@@ -4,8 +4,10 @@ Unverified SPICE drafts that are not in the library. Each stands in `signoff/pen
 
 | File | What it is |
 |---|---|
-| `splitter_translinear.spice` | splitter whose constant product is held by a translinear loop, with npn-only log outputs and I_q = I_o/2 |
-| `expander_translinear.spice` | the matching expander, with its level reference built like the splitter's output |
-| `loop_translinear.sp` | loop-gain deck for that splitter's product and common-mode loops |
+| `splitter_translinear.spice` | second draft of the translinear splitter: per-half product stacks on each virtual ground, npn followers on degenerated sources, 40 µA sense current per half |
+| `expander_translinear.spice` | the matching expander of the first draft, with its level reference built like the splitter's output |
+| `loop_translinear.sp` | loop bench for the second draft: both virtual-ground loops and the common-mode loop over the DC input sweep |
 
-With the drafted integrators at tt (code 28) this pair reaches 208.8 µVrms of output noise and -0.24 dB of gain, but 4.9% THD at 100 mVpp and a product-loop phase margin of 28°. The design notes give the cause; the library keeps the first splitter and expander until the pair meets THD and stability.
+The first draft reached 208.8 µVrms of output noise at tt but 4.9% THD at 100 mVpp and 28° of loop margin. The second draft removes the product's dependence on the virtual-ground swing, but at tt it still reads 6.0% THD at 114 mVpp with 37° of margin on the weak side, and fc falls to 53.6 MHz. The design notes give the causes.
+
+With the second draft the expander's level junctions need 8 instances of Nx=4 at I_o and the level followers 4 instances of Nx=4 at I_o, which leaves its reference 8 mV above the chain's idle log level at tt (-3.5 dB). The library keeps the first splitter and expander.
