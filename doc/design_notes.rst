@@ -225,4 +225,6 @@ Operating point of the second translinear draft
   (bias off, virtual grounds off the input level), and at tt it fails in the
   chain when the log junctions or the expander's level junctions change in size.
   The draft needs nodesets or a start-up path before any corner figure of it
-  can be trusted.
+  can be trusted. Its first follower from k also sits at 0.20 V
+  collector-emitter at tt, because the vcas cascode above it leaves too little
+  room over two VBE. That cascode needs a gate that follows k from above.
