@@ -203,6 +203,7 @@ Chain fixture without a shunt at the corners
   operating point of the chain at code 28 with the replica's input on icomp
   then failed through gmin and source stepping. Without the shunt it converges
   at tt, slow, fast and slow_cold, so the chain and thd benches run without it.
+
 Translinear product referred to the common mode
   In the first translinear draft the reference stack of the product loop stood
   on a replica of the virtual grounds' common mode, so each half's product moved
