@@ -188,3 +188,44 @@ Replica preamp npns in saturation
   tt then reads 281 edges at code 28 and 1.37 ns of loop delay, against 276 and
   1.49 ns before, so cal_ctrl's TARGET moved from 270 to 276, the forced
   sweep's count at code 26 at tt (system bench runs, ``signoff sim``).
+
+HBT replica stopped at -40 °C by its own latch
+  The current-mode replica of ``drafts/replica_hbt.spice`` first put both
+  set transistors on the latch's own tail. A comparator that drove its set
+  transistor above the latch's high level pulled the common emitter up and
+  left both latch npns at almost no current, and at fast the next flip
+  stopped the transient with a time step too small and a NaN temperature.
+  Turning self-heating off group by group (a diagnostic only) showed that the
+  four latch npns alone caused it. A 3 kΩ rppd in each set transistor's emitter
+  now keeps the latch pair carrying current during a set. That cured the
+  first flips at every corner, but at fast the draft still stops at a latch
+  flip: after 1.1 and 0.6 µs of oscillation at codes 28 and 44 (replica bench
+  run by hand) and after 4.8 µs at code 32 in a calib-level run with the
+  system bench's options. The latch and preamplifier npns still reach too
+  little current at -40 °C, so the draft stays out of the library.
+
+Comparator trip set by levels, not by balance
+  With swings of a few V_T each stage has a gain near three, so the latch
+  trips where the preamplifier's output meets the latch's high level. Moving
+  that rail by 27 mV moved the loop delay by 0.7 ns at tt. The preamplifier
+  and latch tails are now I_o copies and every level is an I_o drop on rppd,
+  so the trip offset is a fixed number of V_T and follows the threshold and
+  the ramp slope. The preamplifier rail sits 3.2 µm of rppd below rail1, which
+  places the trip just ahead of balance. At 1.6 µm the inactive comparators'
+  set transistors took so much of the latch current at code 14 that the latch
+  lost its gain and ramp A tripped at half the threshold.
+
+Both ramps charging after en rose
+  Switched on at once, the tails came up before the switch drive, both
+  steering PMOS conducted, both ramps passed the threshold and the latch sat
+  between its states with both gates near 0.5 V (slow). The bias gate lines
+  now carry 0.6 pF, the hv holds release about 0.3 µs after en through an RC,
+  and cross-coupled NMOS on the switch gates make them bistable.
+
+CML swing into thin-oxide switch gates
+  A PMOS pair driven straight from the latch's 130 mV swing split its
+  current 30/70, which left 0.33 V on the open switch's gate. An NMOS pair
+  with CMOS inverters on a 1.1 V rail was fast but stopped the transient at
+  its first flip. The draft drives the PMOS pair from an hv NMOS pair with a
+  0.55 V swing and keeps the switch gates regenerative with cross-coupled
+  thin-oxide NMOS.
