@@ -7,7 +7,15 @@ Unverified SPICE drafts that are not in the library. Each stands in `signoff/pen
 | `splitter_translinear.spice` | second draft of the translinear splitter: per-half product stacks on each virtual ground, npn followers on degenerated sources, 40 µA sense current per half |
 | `expander_translinear.spice` | the matching expander of the first draft, with its level reference built like the splitter's output |
 | `loop_translinear.sp` | loop bench for the second draft: both virtual-ground loops and the common-mode loop over the DC input sweep |
+| `replica_hbt.spice` | replica with HBT current-mode comparators and latch, PMOS steering of 2·I_o and thin-oxide reset switches, on the library replica's ports |
 
-The first draft reached 208.8 µVrms of output noise at tt but 4.9% THD at 100 mVpp and 28° of loop margin. The second draft removes the product's dependence on the virtual-ground swing, but at tt it still reads 6.0% THD at 114 mVpp with 37° of margin on the weak side, and fc falls to 53.6 MHz. The design notes give the causes.
+The first splitter draft reached 208.8 µVrms of output noise at tt but 4.9% THD at 100 mVpp and 28° of loop margin. The second draft removes the product's dependence on the virtual-ground swing, but at tt it still reads 6.0% THD at 114 mVpp with 37° of margin on the weak side, and fc falls to 53.6 MHz. The design notes give the causes.
 
 With the second draft the expander's level junctions need 8 instances of Nx=4 at I_o and the level followers 4 instances of Nx=4 at I_o, which leaves its reference 8 mV above the chain's idle log level at tt (-3.5 dB). The library keeps the first splitter and expander.
+
+The HBT replica was run with `benches/replica.sp` by hand, with the draft in
+place of the library's replica and the header that `signoff sim` writes. At
+code 28 it reads 11.43·V_T of threshold, 0.49 ns of loop delay, 170 edges per
+window and 420 µA of supply at tt, but at fast it stops with a time step too
+small after about 1 µs of oscillation at codes 28 and 44, and its schematic is
+not drawn. The design notes give the causes.
