@@ -188,3 +188,29 @@ Replica preamp npns in saturation
   tt then reads 281 edges at code 28 and 1.37 ns of loop delay, against 276 and
   1.49 ns before, so cal_ctrl's TARGET moved from 270 to 276, the forced
   sweep's count at code 26 at tt (system bench runs, ``signoff sim``).
+
+Reference npn saturated in every tail loop at 125 °C
+  Qref's collector drove Qtail's base directly, so Qref and Qtail shared one
+  VBE and Qref sat at 0.02 to 0.05 V at 125 °C, which took 16 to 22 dB off the
+  chain's gain at slow and at ff, 3.6 V, 125 °C. Each tail loop of the
+  integrator and the expander now drives Qtail through a one-unit npn13G2
+  follower whose collector sits on the cell's cascoded node, on an hv NMOS sink
+  of about I_o/8 (w=1u l=4u on vbn), since it carries only the tail's base
+  current. The expander's shared cascode went from w=4u to w=6u for the lifts'
+  extra current. Qref now reads 0.52 to 1.25 V over tt, slow, fast, slow_cold
+  and ff at 3.6 V and 125 °C, and the chain's gain at 1 MHz is -0.80 dB at tt
+  and -0.14 dB at slow (chain bench, code 28). The follower's pole raised
+  biquad B's Q by 1.3%, so biquad A and B were refitted with
+  ``tools/cap_arrays.py``.
+
+Operating point lost with mirrored, degenerated level shifts
+  A draft in which each input level shift took one local current, a PMOS
+  mirror with 0.3 V of rppd degeneration feeding the shift diodes and a
+  degenerated npn13G2 sink mirrored from the same reference, lost the chain's
+  operating point at tt and fast (gmin and source stepping both fail). The same
+  netlist converges at every corner with fixed bias voltages, or with a
+  ``.nodeset`` of vbn, vbp and vcas, so the homotopy of the PTAT start-up, not
+  the chain, is what fails. Degenerated PMOS sources on a local reference alone
+  fail the same way at fast. The library keeps the vbp sources and vbn sinks
+  until the benches or the bias cell give the operating point a start; the
+  drafts are in ``drafts/``.
