@@ -214,3 +214,9 @@ Operating point lost with mirrored, degenerated level shifts
   fail the same way at fast. The library keeps the vbp sources and vbn sinks
   until the benches or the bias cell give the operating point a start; the
   drafts are in ``drafts/``.
+
+  The lift has a cost at power-up. With the collector two VBE above vss, the
+  vce bench at slow and -40 °C reads 1.81 V on biquad B's undamped Qref at
+  1.34 µs, while that node is still settling towards its level; during the tone
+  the same device stays under 1.18 V. An hv NMOS cascode on each Qref collector
+  with a vss-referred gate is the next try.
