@@ -14,12 +14,12 @@ C {iopin.sym} 0 200 0 0 {name=p6 lab=vbp sim_pinnumber=6}
 C {iopin.sym} 0 240 0 0 {name=p7 lab=vcas sim_pinnumber=7}
 C {iopin.sym} 0 280 0 0 {name=p8 lab=vdd sim_pinnumber=8}
 C {iopin.sym} 0 320 0 0 {name=p9 lab=vss sim_pinnumber=9}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=Mcas model=sg13_hv_nmos spiceprefix=X w=6u l=0.5u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=Mcas model=sg13_hv_nmos spiceprefix=X w=4u l=0.5u ng=1 m=1}
 C {lab_pin.sym} 420 -30 0 0 {name=l_XMcas_D lab=collector}
 C {lab_pin.sym} 380 0 0 1 {name=l_XMcas_G lab=vcas}
 C {lab_pin.sym} 420 30 0 0 {name=l_XMcas_S lab=vdd}
 C {lab_pin.sym} 420 0 0 0 {name=l_XMcas_B lab=vss}
-T {cascode for the level follower and both lifts, widened for their I_o/4} 460 -20 0 0 0.2 0.2 {}
+T {cascode for replica follower} 460 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 920 0 0 0 {name=Mlevelsource model=sg13_hv_pmos spiceprefix=X w=8u l=2u ng=1 m=1}
 C {lab_pin.sym} 940 30 0 0 {name=l_XMlevelsource_D lab=levelk}
 C {lab_pin.sym} 900 0 0 1 {name=l_XMlevelsource_G lab=vbp}
@@ -175,7 +175,7 @@ C {lab_pin.sym} 3020 1070 0 0 {name=l_XQexppp_E lab=tailp}
 C {lab_pin.sym} 3020 1040 0 0 {name=l_XQexppp_S lab=vss}
 C {sg13g2_pr/npn13G2.sym} 400 1300 0 0 {name=Qtailp model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 420 1270 0 0 {name=l_XQtailp_C lab=tailp}
-C {lab_pin.sym} 380 1300 0 1 {name=l_XQtailp_B lab=liftp}
+C {lab_pin.sym} 380 1300 0 1 {name=l_XQtailp_B lab=loopp}
 C {lab_pin.sym} 420 1330 0 0 {name=l_XQtailp_E lab=vss}
 C {lab_pin.sym} 420 1300 0 0 {name=l_XQtailp_S lab=vss}
 T {fast tail sink up to 9 I_o} 460 1280 0 0 0.2 0.2 {}
@@ -303,7 +303,7 @@ C {lab_pin.sym} 420 2370 0 0 {name=l_XQexpnp_E lab=tailn}
 C {lab_pin.sym} 420 2340 0 0 {name=l_XQexpnp_S lab=vss}
 C {sg13g2_pr/npn13G2.sym} 920 2340 0 0 {name=Qtailn model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 940 2310 0 0 {name=l_XQtailn_C lab=tailn}
-C {lab_pin.sym} 900 2340 0 1 {name=l_XQtailn_B lab=liftn}
+C {lab_pin.sym} 900 2340 0 1 {name=l_XQtailn_B lab=loopn}
 C {lab_pin.sym} 940 2370 0 0 {name=l_XQtailn_E lab=vss}
 C {lab_pin.sym} 940 2340 0 0 {name=l_XQtailn_S lab=vss}
 T {fast tail sink up to 9 I_o} 980 2320 0 0 0.2 0.2 {}
@@ -321,27 +321,3 @@ C {sg13g2_pr/cap_cpara.sym} 2480 2340 0 0 {name=Cwloopn model=cparasitic spicepr
 C {lab_pin.sym} 2480 2310 0 0 {name=l_XCwloopn_c0 lab=loopn}
 C {lab_pin.sym} 2480 2370 0 0 {name=l_XCwloopn_c1 lab=vss}
 T {estimated wire load} 2540 2320 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 400 2600 0 0 {name=Qliftp model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 420 2570 0 0 {name=l_XQliftp_C lab=collector}
-C {lab_pin.sym} 380 2600 0 1 {name=l_XQliftp_B lab=loopp}
-C {lab_pin.sym} 420 2630 0 0 {name=l_XQliftp_E lab=liftp}
-C {lab_pin.sym} 420 2600 0 0 {name=l_XQliftp_S lab=vss}
-T {lifts the reference collector one VBE above the tail base} 460 2580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 920 2600 0 0 {name=Mliftp model=sg13_hv_nmos spiceprefix=X w=1u l=4u ng=1 m=1}
-C {lab_pin.sym} 940 2570 0 0 {name=l_XMliftp_D lab=liftp}
-C {lab_pin.sym} 900 2600 0 1 {name=l_XMliftp_G lab=vbn}
-C {lab_pin.sym} 940 2630 0 0 {name=l_XMliftp_S lab=vss}
-C {lab_pin.sym} 940 2600 0 0 {name=l_XMliftp_B lab=vss}
-T {I_o/8 sink, the follower carries only the tail base current} 980 2580 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1440 2600 0 0 {name=Qliftn model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1460 2570 0 0 {name=l_XQliftn_C lab=collector}
-C {lab_pin.sym} 1420 2600 0 1 {name=l_XQliftn_B lab=loopn}
-C {lab_pin.sym} 1460 2630 0 0 {name=l_XQliftn_E lab=liftn}
-C {lab_pin.sym} 1460 2600 0 0 {name=l_XQliftn_S lab=vss}
-T {lifts the reference collector one VBE above the tail base} 1500 2580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1960 2600 0 0 {name=Mliftn model=sg13_hv_nmos spiceprefix=X w=1u l=4u ng=1 m=1}
-C {lab_pin.sym} 1980 2570 0 0 {name=l_XMliftn_D lab=liftn}
-C {lab_pin.sym} 1940 2600 0 1 {name=l_XMliftn_G lab=vbn}
-C {lab_pin.sym} 1980 2630 0 0 {name=l_XMliftn_S lab=vss}
-C {lab_pin.sym} 1980 2600 0 0 {name=l_XMliftn_B lab=vss}
-T {I_o/8 sink, the follower carries only the tail base current} 2020 2580 0 0 0.2 0.2 {}

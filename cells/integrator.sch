@@ -126,7 +126,7 @@ C {lab_pin.sym} 940 810 0 0 {name=l_XQnegp4_E lab=tailp}
 C {lab_pin.sym} 940 780 0 0 {name=l_XQnegp4_S lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1440 780 0 0 {name=Qtailp model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 1460 750 0 0 {name=l_XQtailp_C lab=tailp}
-C {lab_pin.sym} 1420 780 0 1 {name=l_XQtailp_B lab=liftp}
+C {lab_pin.sym} 1420 780 0 1 {name=l_XQtailp_B lab=loopp}
 C {lab_pin.sym} 1460 810 0 0 {name=l_XQtailp_E lab=vss}
 C {lab_pin.sym} 1460 780 0 0 {name=l_XQtailp_S lab=vss}
 T {tail follows the loop, up to several I_o} 1500 760 0 0 0.2 0.2 {}
@@ -241,7 +241,7 @@ C {lab_pin.sym} 3020 1590 0 0 {name=l_XQnegn4_E lab=tailn}
 C {lab_pin.sym} 3020 1560 0 0 {name=l_XQnegn4_S lab=vss}
 C {sg13g2_pr/npn13G2.sym} 400 1820 0 0 {name=Qtailn model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 420 1790 0 0 {name=l_XQtailn_C lab=tailn}
-C {lab_pin.sym} 380 1820 0 1 {name=l_XQtailn_B lab=liftn}
+C {lab_pin.sym} 380 1820 0 1 {name=l_XQtailn_B lab=loopn}
 C {lab_pin.sym} 420 1850 0 0 {name=l_XQtailn_E lab=vss}
 C {lab_pin.sym} 420 1820 0 0 {name=l_XQtailn_S lab=vss}
 T {tail follows the loop, up to several I_o} 460 1800 0 0 0.2 0.2 {}
@@ -252,27 +252,3 @@ T {wire loads} 980 1800 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1440 1820 0 0 {name=Cwloopn model=cparasitic spiceprefix=X C=3f}
 C {lab_pin.sym} 1440 1790 0 0 {name=l_XCwloopn_c0 lab=loopn}
 C {lab_pin.sym} 1440 1850 0 0 {name=l_XCwloopn_c1 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 400 2080 0 0 {name=Qliftp model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 420 2050 0 0 {name=l_XQliftp_C lab=collector}
-C {lab_pin.sym} 380 2080 0 1 {name=l_XQliftp_B lab=loopp}
-C {lab_pin.sym} 420 2110 0 0 {name=l_XQliftp_E lab=liftp}
-C {lab_pin.sym} 420 2080 0 0 {name=l_XQliftp_S lab=vss}
-T {lifts the reference collector one VBE above the tail base} 460 2060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 920 2080 0 0 {name=Mliftp model=sg13_hv_nmos spiceprefix=X w=1u l=4u ng=1 m=1}
-C {lab_pin.sym} 940 2050 0 0 {name=l_XMliftp_D lab=liftp}
-C {lab_pin.sym} 900 2080 0 1 {name=l_XMliftp_G lab=vbn}
-C {lab_pin.sym} 940 2110 0 0 {name=l_XMliftp_S lab=vss}
-C {lab_pin.sym} 940 2080 0 0 {name=l_XMliftp_B lab=vss}
-T {I_o/8 sink, the follower carries only the tail base current} 980 2060 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1440 2080 0 0 {name=Qliftn model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1460 2050 0 0 {name=l_XQliftn_C lab=collector}
-C {lab_pin.sym} 1420 2080 0 1 {name=l_XQliftn_B lab=loopn}
-C {lab_pin.sym} 1460 2110 0 0 {name=l_XQliftn_E lab=liftn}
-C {lab_pin.sym} 1460 2080 0 0 {name=l_XQliftn_S lab=vss}
-T {lifts the reference collector one VBE above the tail base} 1500 2060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1960 2080 0 0 {name=Mliftn model=sg13_hv_nmos spiceprefix=X w=1u l=4u ng=1 m=1}
-C {lab_pin.sym} 1980 2050 0 0 {name=l_XMliftn_D lab=liftn}
-C {lab_pin.sym} 1940 2080 0 1 {name=l_XMliftn_G lab=vbn}
-C {lab_pin.sym} 1980 2110 0 0 {name=l_XMliftn_S lab=vss}
-C {lab_pin.sym} 1980 2080 0 0 {name=l_XMliftn_B lab=vss}
-T {I_o/8 sink, the follower carries only the tail base current} 2020 2060 0 0 0.2 0.2 {}

@@ -286,18 +286,26 @@ CML swing into thin-oxide switch gates
   thin-oxide NMOS.
 
 Reference npn saturated in every tail loop at 125 °C
-  Qref's collector drove Qtail's base directly, so Qref and Qtail shared one
-  VBE and Qref sat at 0.02 to 0.05 V at 125 °C, which took 16 to 22 dB off the
-  chain's gain at slow and at ff, 3.6 V, 125 °C. Each tail loop of the
-  integrator and the expander now drives Qtail through a one-unit npn13G2
-  follower whose collector sits on the cell's cascoded node, on an hv NMOS sink
-  of about I_o/8 (w=1u l=4u on vbn), since it carries only the tail's base
-  current. The expander's shared cascode went from w=4u to w=6u for the lifts'
-  extra current. Qref now reads 0.52 to 1.25 V over tt, slow, fast, slow_cold
-  and ff at 3.6 V and 125 °C, and the chain's gain at 1 MHz is -0.80 dB at tt
-  and -0.14 dB at slow (chain bench, code 28). The follower's pole raised
-  biquad B's Q by 1.3%, so biquad A and B were refitted with
-  ``tools/cap_arrays.py``.
+  Qref's collector drives Qtail's base directly, so Qref and Qtail share one
+  VBE and Qref sits at 0.02 to 0.05 V at 125 °C, which takes 16 to 22 dB off the
+  chain's gain at slow and at ff, 3.6 V, 125 °C. A draft of the integrator and
+  the expander (``drafts/integrator_lift.spice``, ``drafts/expander_lift.spice``)
+  drives Qtail through a one-unit npn13G2 follower whose collector sits on the
+  cell's cascoded node, on an hv NMOS sink of about I_o/8 (w=1u l=4u on vbn),
+  since it carries only the tail's base current, with the expander's shared
+  cascode widened from w=4u to w=6u. Qref then reads 0.52 to 1.25 V over tt,
+  slow, fast, slow_cold and ff at 3.6 V and 125 °C, and the chain's gain at
+  1 MHz is -0.80 dB at tt and -0.14 dB at slow (chain bench, code 28, with
+  biquad A's nodes refitted to 1.854 and 0.820 pF and biquad B's to 0.624 and
+  0.950 pF, because the follower's pole raised biquad B's Q by 1.3%).
+
+  The lift has a cost at power-up. With the collector two VBE above vss, the
+  vce bench at slow and -40 °C reads 1.81 V on biquad B's undamped Qref at
+  1.34 µs, while that node is still settling towards its level; during the tone
+  the same device stays under 1.18 V. The vce bench at tt and -40 °C also
+  stopped with a time step too small in the replica's Qob2. The vce row was met
+  before, so the library keeps the cells without the lift. An hv NMOS cascode
+  on each Qref collector with a vss-referred gate is the next try.
 
 Operating point lost with mirrored, degenerated level shifts
   A draft in which each input level shift took one local current, a PMOS
@@ -311,8 +319,3 @@ Operating point lost with mirrored, degenerated level shifts
   until the benches or the bias cell give the operating point a start; the
   drafts are in ``drafts/``.
 
-  The lift has a cost at power-up. With the collector two VBE above vss, the
-  vce bench at slow and -40 °C reads 1.81 V on biquad B's undamped Qref at
-  1.34 µs, while that node is still settling towards its level; during the tone
-  the same device stays under 1.18 V. An hv NMOS cascode on each Qref collector
-  with a vss-referred gate is the next try.

@@ -16,8 +16,8 @@ PERIMETER_F = 0.04e-15          # F per um of edge
 
 NODES = {
     "first_order": {"damped": 1.577},
-    "biquad_a": {"undamped": 1.854, "damped": 0.820},
-    "biquad_b": {"undamped": 0.624, "damped": 0.950},
+    "biquad_a": {"undamped": 1.842, "damped": 0.818},
+    "biquad_b": {"undamped": 0.609, "damped": 0.955},
 }
 
 WIRING = {

@@ -20,9 +20,11 @@ window and 420 µA of supply at tt, but at fast it stops with a time step too
 small after about 1 µs of oscillation at codes 28 and 44, and its schematic is
 not drawn. The design notes give the causes.
 
-The integrator and expander drafts below add, on top of the library's follower-lifted tail loops, one local reference per cell for every source: a PMOS mirror with rppd degeneration (0.3 V at I_o) feeds the level shifts and the tail loops, and degenerated npn13G2 sinks mirrored from the same reference take the level-shift current back, so no systematic DC difference current enters the preceding capacitor node. They need a `.nodeset` on vbn, vbp and vcas to find the chain's operating point (see the design notes). With it, the chain bench reads +1.14 dB at tt and +2.45 dB at slow, because the expander's level current no longer tracks the splitter's, so the expander's reference chain must return to the splitter's bias before they enter the library.
+The integrator and expander drafts below add, on top of the follower-lifted tail loops of the lift drafts, one local reference per cell for every source: a PMOS mirror with rppd degeneration (0.3 V at I_o) feeds the level shifts and the tail loops, and degenerated npn13G2 sinks mirrored from the same reference take the level-shift current back, so no systematic DC difference current enters the preceding capacitor node. They need a `.nodeset` on vbn, vbp and vcas to find the chain's operating point (see the design notes). With it, the chain bench reads +1.14 dB at tt and +2.45 dB at slow, because the expander's level current no longer tracks the splitter's, so the expander's reference chain must return to the splitter's bias before they enter the library.
 
 | File | What it is |
 |---|---|
+| `integrator_lift.spice` | integrator with an npn13G2 follower between Qref's collector and Qtail's base in each half, sink near I_o/8 |
+| `expander_lift.spice` | expander with the same lifts and a w=6u shared cascode |
 | `integrator_mirrored.spice` | integrator with mirrored, degenerated level shifts and loop sources |
 | `expander_mirrored.spice` | expander with the same local reference and a degenerated npn13G2 level sink |
