@@ -9,8 +9,8 @@ Vlow low 0 0
 Xptat iref vdd 0 ptat
 Xdac iref low vdd vdd vdd low low io vdd 0 dac
 Xbias io vbn vbp vcas icomp vdd 0 bias
-Vicomp icomp comp 0
-XMcomp comp comp 0 0 sg13_hv_nmos w=4u l=1u ng=1 m=1
+* icomp loaded by the replica's input as in the IP, the replica disabled
+Xreplica vbn vbp vcas icomp low osc vdd 0 replica
 
 * 50 Ohm source, first-order section as the load
 Vcm cm 0 {vcm}
@@ -188,5 +188,6 @@ if $broken = 0
 else
   echo loop: no margins printed, see the lines above
 end
+shell sh $ROOT/tools/ngspice_cpu.sh
 .endc
 .end

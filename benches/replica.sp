@@ -135,5 +135,6 @@ while pass < 3
   end
   let pass = pass + 1
 end
+shell sh $ROOT/tools/ngspice_cpu.sh
 .endc
 .end
