@@ -319,3 +319,18 @@ Operating point lost with mirrored, degenerated level shifts
   until the benches or the bias cell give the operating point a start; the
   drafts are in ``drafts/``.
 
+
+Fast transient stopped by a fully switched comparator pair
+  The whole-IP transient at fast stops during calibration with a time step too
+  small and a NaN from the temperature limiting function in the replica's
+  comparator npn Qob2. The comparator's second pair switches its tail
+  completely, so at -40 °C its off side carries no current, and npn13G2's
+  self-heating network has no defined solution there. A short run that never
+  reaches such a flip proves nothing, and solver options only move the stop.
+  The fix is a replica in which no npn13G2 is ever driven fully off (bounded
+  swings, or a small current of its own on every off side). The HBT draft in
+  ``drafts/`` showed the same mechanism in its latch, where a set input starved
+  the latch pair. Emitter resistors on the set transistors carried it through
+  the first flips at every corner, but at fast it still stopped after 4.8 µs
+  of oscillation at code 32, so the library replica and the fast stop stay as
+  they are.
