@@ -172,13 +172,18 @@ The figures quoted are from ``signoff sim`` at tt unless a corner is named.
      - A slow constant-product loop lets the weak side reach zero near m =
        2.
      - high
-     - Translinear splitter drafted; it distorts (4.9%) and stays a draft.
-     - pending review-R22.
+     - Translinear splitter drafted twice; the second draft still distorts
+       (6.0%) and its weak side limits the loop margin, so both stay drafts.
+     - chain bench: weak side's minimum at 20 and 70 MHz, 140 mVpp out,
+       against a constant product at the printed m (tt 0.145 and 0.037 of
+       the idle current against 0.288 and 0.231). Pending review-R22.
    * - R23
      - Pseudo-differential states must stay positive at 70 MHz.
      - high
-     - Not yet: the library splitter runs at m below 1.
-     - pending review-R23.
+     - Not yet: the library splitter holds its product with a slow loop.
+     - chain bench: each half's lowest state current at 70 MHz, 140 mVpp out
+       (tt 0.115 of its idle value; the halves clip at slow_cold). Pending
+       review-R23.
    * - R24
      - Noise that does not scale with I_q was left out.
      - high
@@ -189,7 +194,9 @@ The figures quoted are from ``signoff sim`` at tt unless a corner is named.
      - Offset and HD2 under mismatch from the p-n log level.
      - high
      - Not chosen yet between cross-coupled integrators and a level servo.
-     - offset row (pending); THD in mismatch samples is pending review-R25.
+     - offset row (pending); thd bench with rows thd_mismatch and
+       thd140_mismatch, 10 fixed-seed samples at tt (pending, 2.1 to 2.3% at
+       100 mVpp in the first two samples).
    * - R26
      - The splitter holds its product with a slow loop, so each integrator
        half is class A in the band and the idle noise is the quiescent
