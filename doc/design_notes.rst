@@ -284,3 +284,60 @@ CML swing into thin-oxide switch gates
   its first flip. The draft drives the PMOS pair from an hv NMOS pair with a
   0.55 V swing and keeps the switch gates regenerative with cross-coupled
   thin-oxide NMOS.
+
+Set pairs of the HBT replica on tails of their own
+  To keep a set input from starving the latch, each comparator of the HBT
+  replica was given a set pair on its own I_o tail, steering into x or xb,
+  with the latch pair alone on its tail. An idle comparator pulls the side
+  that keeps its own ramp charging and the other comparator pulls the
+  opposite side, so two idle comparators cancel. With the draft's 11.4 µm
+  latch loads and 0.2/1 µm clamp PMOS, the 12 µs calib-level run at fast,
+  -40 °C, code 32 (system bench options) stopped after 3.09 µs with a NaN
+  temperature, and the replica bench at tt stopped at codes 28 and 44. The
+  waveforms at tt showed the preamplifier inputs 0.28 V apart while the ramp
+  is held (the small clamp PMOS sits in strong inversion and hardly moves the
+  threshold follower) and x against xb at 280 mV during a flip. With 1/0.5 µm
+  clamp PMOS (0.20 V held), 8 µm latch loads (74 mV hold swing at tt) and the
+  preamplifier rails 8 µm of rppd below rail1, the 12 µs run reached its end
+  once (755 s of CPU, 224 edges per window), but the replica bench at tt still
+  stopped at codes 28 and 44, and the same run with a stronger gate driver
+  stopped at fast after 2.29 µs. With 11.4 µm loads, or with 1.5 kΩ of rppd in
+  each set npn's emitter, the tt bench stopped as well. In every stop the
+  named npn (Qsb2, Qpa1, later a bias or PTAT npn) was at or near balance, so
+  it is where the NaN surfaced and not its cause. Not fixed. The set pairs
+  are not in the draft.
+
+Latch of low gain trips before balance
+  With separate set pairs, the latch flips when the set pairs' current
+  difference exceeds what the latch can hold, and at 74 mV of hold swing its
+  loop gain is only about 1.45. At tt the latch flipped with comparator A's
+  outputs still 43 mV from balance, about 0.47·V_T early at the input, and the
+  replica bench read -0.05 ns of loop delay at code 14. Because I_o times an
+  rppd follows V_T, the latch gain and this offset move with the code, not
+  with the corner. A trip at balance needs a latch swing well above 4·V_T,
+  which the bound on each pair's swing rules out, or a second preamplifier
+  stage that divides the offset by its gain.
+
+Slow fall of the switch gates
+  The switch gates fall only through their 30 µm rppd pull-downs, against
+  the cross-coupled thin-oxide NMOS that the rising side must overpower, and
+  at tt the gates crossed about 0.55 ns after x crossed xb (waveforms,
+  code 28). A driver tail 1.5 times larger with 20 µm pull-downs cut that to
+  about 0.45 ns, still above the whole 0.3 ns aim, and stopped at fast as
+  above, so it was not kept. The
+  gate node needs an active pull-down, not more current into the resistors.
+
+Preamplifier input clamp of the HBT replica
+  The PMOS beside each threshold follower, gated by its ramp, should bound
+  the preamplifier's input while the ramp is held at vss. At 0.2/1 µm it sits
+  in strong inversion and left the inputs 0.28 V apart at tt (about 11·V_T,
+  more at -40 °C), so the ramp-side npn ran near zero current at every reset.
+  At 1/0.5 µm, a quarter of the follower's width, the difference is 0.20 V at
+  tt (waveforms of the set-pair variant, which has the same followers). With
+  only that change the 12 µs calib-level run at fast, -40 °C, code 32 with the
+  system bench's options ran to its end (540 s of CPU, 225 edges per window),
+  and the replica bench ran all three codes at tt, fast, slow and slow_cold.
+  The clamp also moves the trip level, so the loop delay at code 28 fell from
+  0.49 to 0.29 ns at tt by a shift of the offset, not by speed, and the
+  spread over codes and corners is as wide as before. One run to its end is
+  not proof: the set-pair variant also passed the 12 µs run once.

@@ -53,21 +53,22 @@ XQb2c n4 n4 vth vss npn13G2 Nx=16
 XQb2d n4 n4 vth vss npn13G2 Nx=16
 XCth vth vss cap_cmim w=10u l=10u m=1
 * level shifts
-* The small PMOS on the ramp beside the threshold follower keeps the preamplifier
-* input within about 0.1 V while the ramp is held, so no preamplifier npn is driven
-* off. The ramp follower carries the same pair, so the trip stays at ramp = vth.
+* The PMOS on the ramp beside the threshold follower keeps the preamplifier input
+* within about 0.2 V while the ramp is held (tt), so no preamplifier npn is driven
+* off. At 0.2/1 um it sat in strong inversion and left 0.28 V. The ramp follower
+* carries the same pair, so the trip stays at ramp = vth.
 XMsta fta pb vdd vdd sg13_hv_pmos w=2u l=1u ng=1 m=1
 XMfta vss vth fta fta sg13_hv_pmos w=4u l=0.5u ng=1 m=1
-XMfka vss rampa fta fta sg13_hv_pmos w=0.2u l=1u ng=1 m=1
+XMfka vss rampa fta fta sg13_hv_pmos w=1u l=0.5u ng=1 m=1
 XMsfa fa pb vdd vdd sg13_hv_pmos w=2u l=1u ng=1 m=1
 XMfa vss rampa fa fa sg13_hv_pmos w=4u l=0.5u ng=1 m=1
-XMfa2 vss rampa fa fa sg13_hv_pmos w=0.2u l=1u ng=1 m=1
+XMfa2 vss rampa fa fa sg13_hv_pmos w=1u l=0.5u ng=1 m=1
 XMstb ftb pb vdd vdd sg13_hv_pmos w=2u l=1u ng=1 m=1
 XMftb vss vth ftb ftb sg13_hv_pmos w=4u l=0.5u ng=1 m=1
-XMfkb vss rampb ftb ftb sg13_hv_pmos w=0.2u l=1u ng=1 m=1
+XMfkb vss rampb ftb ftb sg13_hv_pmos w=1u l=0.5u ng=1 m=1
 XMsfb fb pb vdd vdd sg13_hv_pmos w=2u l=1u ng=1 m=1
 XMfb vss rampb fb fb sg13_hv_pmos w=4u l=0.5u ng=1 m=1
-XMfb2 vss rampb fb fb sg13_hv_pmos w=0.2u l=1u ng=1 m=1
+XMfb2 vss rampb fb fb sg13_hv_pmos w=1u l=0.5u ng=1 m=1
 * comparator a
 XQpa1 ca1 fa ea vss npn13G2 Nx=1
 XQpa2 ca2 fta ea vss npn13G2 Nx=1

@@ -14,8 +14,26 @@ The first splitter draft reached 208.8 µVrms of output noise at tt but 4.9% THD
 With the second draft the expander's level junctions need 8 instances of Nx=4 at I_o and the level followers 4 instances of Nx=4 at I_o, which leaves its reference 8 mV above the chain's idle log level at tt (-3.5 dB). The library keeps the first splitter and expander.
 
 The HBT replica was run with `benches/replica.sp` by hand, with the draft in
-place of the library's replica and the header that `signoff sim` writes. At
-code 28 it reads 11.43·V_T of threshold, 0.49 ns of loop delay, 170 edges per
-window and 420 µA of supply at tt, but at fast it stops with a time step too
-small after about 1 µs of oscillation at codes 28 and 44, and its schematic is
-not drawn. The design notes give the causes.
+place of the library's replica and the header that `signoff sim` writes. Its
+preamplifier input clamp is now 1/0.5 µm, which keeps the ramp-side npn off
+zero current while the ramp is held. With it the 12 µs calib-level run at
+fast, -40 °C, code 32 with the system bench's options ran to its end (540 s of
+CPU, 225 edges per window), and the replica bench ran all three codes at every
+corner except code 14 at slow_cold, where ramp A trips below 80% of the
+threshold and the delay can't be measured.
+
+| Figure (replica bench, code 28 unless named) | tt | fast | slow | slow_cold |
+|---|---|---|---|---|
+| threshold over V_T | 11.43 | 11.35 | 11.56 | 11.38 |
+| loop delay, ns | 0.29 | 0.38 | -0.05 | 0.02 |
+| loop delay at codes 14 and 44, ns | -0.58, 0.62 | -0.15, 0.57 | -2.06, 0.64 | none, 0.54 |
+| frequency against I_o/(2·ln 256·V_T·C) | 0.93 | 1.02 | 0.80 | 0.88 |
+| edges per window at codes 28, 14, 44 | 173, 150, 202 | 215, 184, 254 | 132, 118, 151 | 136, none, 158 |
+| osc high and low, ns | 8.05, 10.45 | 6.15, 8.70 | 11.48, 12.61 | 10.05, 12.14 |
+| supply, µA | 419 | 502 | 349 | 378 |
+
+It misses the delay target (at most 0.3 ns, ±40 ps over corners and codes),
+the threshold target (±0.3% of its tt ratio) and 165 edges at code 44 at slow
+and slow_cold. Separate set pairs for the latch and a faster switch-gate
+driver were tried and stopped the transient at tt. The design notes give the
+causes. Its schematic is not drawn.
