@@ -34,6 +34,8 @@ threshold and the delay can't be measured.
 
 It misses the delay target (at most 0.3 ns, ±40 ps over corners and codes),
 the threshold target (±0.3% of its tt ratio) and 165 edges at code 44 at slow
-and slow_cold. Separate set pairs for the latch and a faster switch-gate
+and slow_cold. The calib level with the osc level shifter costs
+39 s of CPU per oscillating µs at tt, code 26 (a 5.3 µs run less a 2.3 µs run),
+against about 35 s aimed for. Separate set pairs for the latch and a faster switch-gate
 driver were tried and stopped the transient at tt. The design notes give the
 causes. Its schematic is not drawn.
