@@ -319,3 +319,40 @@ Operating point lost with mirrored, degenerated level shifts
   until the benches or the bias cell give the operating point a start; the
   drafts are in ``drafts/``.
 
+
+Qref pulled to two VBE while the log nodes charge
+  The 1.81 V of the vce bench at slow and -40 °C comes about 0.3 µs after the
+  supply ramp, when the PTAT core has just started and every log node is still
+  near 0.7 V. Qref's base is then below one VBE above vss, so Qref cannot take
+  its loop current at any tail voltage. The loop drives Qtail into saturation
+  (tail at 7 mV) and Qref's collector rises to the follower's ceiling of about
+  1.8 V, so the whole ceiling appears across Qref. Any lift must therefore give
+  Qref's collector a ceiling of at most 1.5 V at -40 °C that does not depend on
+  the tail, while keeping it at least 0.3 V above the tail at 125 °C, where the
+  tail sits at 0.63 to 0.68 V.
+
+  A cascode gated by vcas does not give that. vcas is two stacked VGS and rises
+  from 2.31 V (fast, -40 °C) to 2.72 V (fast, 125 °C), so the cascode's source
+  with Qref off sits at 1.41 to 1.48 V cold and 1.65 to 1.83 V hot (op decks
+  with an ideal test load, outside the project), and with w=2u l=2u it leaves
+  Qref at 0.22 V at fast and 125 °C because the follower lift only puts the
+  drain at 1.20 V there.
+
+  The next draft (``drafts/integrator_cascode.spice``,
+  ``drafts/expander_cascode.spice``) gates a w=10u l=0.5u hv NMOS cascode on
+  each Qref collector from a local stack on vss: an hv NMOS diode (w=1u l=4u)
+  on an npn13G2 diode, fed by a w=2u l=2u PMOS on vbp. With the cascode off
+  its source stays near VBE plus the diode's overdrive, which is the ceiling
+  the vce row needs. At tt the chain bench reads -0.83 dB and fc 71.59 MHz
+  (section fit ratio_a 1.2628, qa 0.6780, ratio_b 1.8041, qb 1.3085, with the
+  lift's capacitor values), and the operating-point decks put Qref at 0.45 V
+  (slow, 125 °C), 0.50 V (fast, 125 °C) and 0.68 V (tt). At -40 °C the
+  operating point of the chain fails (gmin and source stepping, then the
+  transient op), so the chain bench stops at fast. It fails the same way at
+  tt and -40 °C with a ``.nodeset`` on vbn, vbp and vcas, and also with one on
+  every loop, cascode source, tail and gate node. A single npn diode from the
+  cascode's source to the tail lets it converge at tt and -40 °C, but it
+  raised the tail by 10 mV, that is, it took about 40% of Qref's current, and a
+  stack of two diodes does not converge. The vce bench was not run on this
+  draft. The cold operating point is the next problem to solve, by a start-up
+  path on the cascode's source or a gate stack that comes up with the bias.

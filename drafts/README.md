@@ -26,5 +26,9 @@ The integrator and expander drafts below add, on top of the follower-lifted tail
 |---|---|
 | `integrator_lift.spice` | integrator with an npn13G2 follower between Qref's collector and Qtail's base in each half, sink near I_o/8 |
 | `expander_lift.spice` | expander with the same lifts and a w=6u shared cascode |
+| `integrator_cascode.spice` | the lifted integrator with a w=10u l=0.5u hv NMOS cascode on each Qref collector, gated from a local VGS + VBE stack on vss |
+| `expander_cascode.spice` | the lifted expander with the same cascodes and gate stack |
 | `integrator_mirrored.spice` | integrator with mirrored, degenerated level shifts and loop sources |
 | `expander_mirrored.spice` | expander with the same local reference and a degenerated npn13G2 level sink |
+
+The lift drafts were run with biquad A's nodes at 1.854 and 0.820 pF a side and biquad B's at 0.624 and 0.950 pF (NODES of `tools/cap_arrays.py`). With them the vce bench still reads 1.81 V at slow and -40 °C, at power-up. The cascode drafts bound Qref's collector while the log nodes charge and read -0.83 dB at tt on the chain bench with the same capacitors (ratio_b 1.8041, 0.34% high), but the chain's operating point fails at -40 °C, so no corner beyond tt and no vce figure exists for them. The design notes give the causes.
