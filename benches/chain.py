@@ -194,12 +194,12 @@ def main():
         found = devices(env)
         states = [pattern.format(side=side) for side in "pn" for pattern in STATE_NODES]
         terminals = {node for _, collector, emitter in found for node in (collector, emitter)} - {"0"}
-        nodes = sorted(terminals | set(states) | {"l0p", "l0n"})
+        nodes = sorted(terminals | set(states) | {"l0p", "l0n", "outp", "outn"})
         vce_max, vce_min = (-np.inf, ""), (np.inf, "")
         for freq_tone in TONE_FREQS:
             gain = np.interp(np.log(freq_tone), np.log(freq), np.abs(response))
             label = f"{freq_tone / 1e6:g}mhz"
-            spent, axis, wave = tone(env, freq_tone, 2 * TONE_PEAK_OUT / gain, nodes, f"tone_{label}")
+            spent, axis, wave = tone(env, freq_tone, TONE_PEAK_OUT / gain, nodes, f"tone_{label}")
             cpu += spent
             zero = np.zeros(axis.size)
             for device, collector, emitter in found:
@@ -207,8 +207,11 @@ def main():
                 vce_max = max(vce_max, (vce.max(), device))
                 vce_min = min(vce_min, (vce.min(), device))
 
-            # log levels against their idle values at t = 0 give each side's current over I_q
             last = axis >= axis[-1] - 1 / freq_tone
+            output = (wave["outp"] - wave["outn"])[last]
+            figures[f"tone_vpp_{label}"] = output.max() - output.min()
+
+            # log levels against their idle values at t = 0 give each side's current over I_q
             strong = np.exp((wave["l0p"] - wave["l0p"][0]) / thermal)
             weak = np.exp((wave["l0n"] - wave["l0n"][0]) / thermal)
             index = np.max(np.abs(strong - weak)[last]) / 2

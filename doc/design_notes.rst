@@ -428,3 +428,17 @@ Qref pulled to two VBE while the log nodes charge
   stack of two diodes does not converge. The vce bench was not run on this
   draft. The cold operating point is the next problem to solve, by a start-up
   path on the cascode's source or a gate stack that comes up with the bias.
+
+Chain bench tones twice the intended size
+  The chain bench passed twice the output peak over the gain as the
+  differential input peak, so its 140 mVpp tones came out at 280 mVpp, and its
+  modulation index, weak side and state currents belonged to that swing. The
+  bench now prints the measured output swing of each tone (141 mVpp at tt).
+
+Offset and thd operating points with the replica on icomp
+  With the replica's input on icomp, as in the IP, 47 of the offset bench's
+  120 operating points fail in CI (gmin and source stepping), and the rest take
+  up to 4 minutes of CPU each, 144 minutes in all. Three of the thd bench's 10
+  samples fail the same way. The disabled replica's latch gives the operating
+  point more states to search. Not fixed: the operating point needs a start,
+  for example a nodeset of the bias lines, before these benches are cheap again.

@@ -175,15 +175,16 @@ The figures quoted are from ``signoff sim`` at tt unless a corner is named.
      - Translinear splitter drafted twice; the second draft still distorts
        (6.0%) and its weak side limits the loop margin, so both stay drafts.
      - chain bench: weak side's minimum at 20 and 70 MHz, 140 mVpp out,
-       against a constant product at the printed m (tt 0.145 and 0.037 of
-       the idle current against 0.288 and 0.231). Pending review-R22.
+       against a constant product at the printed m (tt, m 0.74 and 1.00:
+       0.445 and 0.271 of the idle current against 0.504 and 0.416).
+       Pending review-R22.
    * - R23
      - Pseudo-differential states must stay positive at 70 MHz.
      - high
      - Not yet: the library splitter holds its product with a slow loop.
      - chain bench: each half's lowest state current at 70 MHz, 140 mVpp out
-       (tt 0.115 of its idle value; the halves clip at slow_cold). Pending
-       review-R23.
+       (0.36 of its idle value at tt, 0.29 at slow_cold, at m of 1.0 and
+       1.6 only). Pending review-R23.
    * - R24
      - Noise that does not scale with I_q was left out.
      - high
@@ -195,8 +196,8 @@ The figures quoted are from ``signoff sim`` at tt unless a corner is named.
      - high
      - Not chosen yet between cross-coupled integrators and a level servo.
      - offset row (pending); thd bench with rows thd_mismatch and
-       thd140_mismatch, 10 fixed-seed samples at tt (pending, 2.1 to 2.3% at
-       100 mVpp in the first two samples).
+       thd140_mismatch, 10 fixed-seed samples at tt (pending, 0.54 to 2.68%
+       at 100 mVpp in the 7 samples that found an operating point, CI).
    * - R26
      - The splitter holds its product with a slow loop, so each integrator
        half is class A in the band and the idle noise is the quiescent

@@ -27,47 +27,52 @@ the same capacitor type against a 20 MHz reference.
 Every analog block is a transistor-level cell in the library. The system
 bench runs the whole IP from power-up through calibration by `cal_ctrl` in
 d_cosim to a tone pair, then a forced sweep of the replica around the code
-reached and the chain's `.ac`, `.noise` and 20 MHz tones at that code. At tt it
-reached code 26 in 232 cycles with a roll-off of -2.93 dB from 7 to 70 MHz,
-inside function_tt's -3.5 to -2.5 dB (system bench, tt, in CI and in
-`signoff sim`). CI runs it at every corner. At fast its whole-IP transient stops with a time step too
-small at a flip of the replica's CMOS latch, and at slow the chain's gain has
-collapsed, so its other rows stand in `signoff/pending`. The figures below come
-from `signoff sim` of each bench, at tt unless a corner is named. CI runs the
-benches that a row uses (startup, offset, vce, loop and system), so the chain,
-replica and interface figures are not renewed by CI. Every figure is on the
-schematic (no block is drawn yet), at code 28 unless a code is named.
+reached (one deck, the codes stepped by PWL with the replica running) and the
+chain's `.ac`, `.noise` and 20 MHz tones at that code. At tt it reached code 26
+in 232 cycles with a roll-off of -2.93 dB from 7 to 70 MHz, inside
+function_tt's -3.5 to -2.5 dB. At fast its whole-IP transient stops with a time
+step too small at a flip of the replica's comparator (see the design notes),
+and at slow the chain's gain has collapsed, so the other system rows stand in
+`signoff/pending`. The chain bench runs the signal path at code 28 with each
+block on its own supply ammeter and prints the section fit, the noise of each
+block, the weak side of the splitter and each half's lowest state current under
+a 140 mVpp tone, and the range of VCE. The thd bench runs the 20 MHz tones in
+10 fixed-seed mismatch samples. Every figure is on the schematic (no block is
+drawn yet). The source column names the bench and the run: CI means the
+`.ci/run` of this landing (CI_RUN_TEXT), `signoff sim` a run of one bench while
+designing.
 
 | Figure | Value | Limit | Source and run |
 |---|---|---|---|
-| chain gain, 1 MHz | -0.95 dB | 0 ± 1 dB (designed) | chain bench, `signoff sim`, tt |
-| section f0 ratios to the first order, A and B | 1.2613, 1.7998 | 1.2627, 1.7979 | chain bench, tt |
-| section Q, A and B | 0.680, 1.316 | 0.680, 1.314 | chain bench, tt |
-| fc at code 28 | 72.0 MHz (fast 91.6, slow_cold 59.2) | set by calibration | chain bench, tt, fast, slow_cold |
-| output pole; fc shift from the 1 pF load | 233 MHz; -6.2% | part of the response | chain bench, tt |
-| replica threshold | 5.66·V_T | ln 256 = 5.55 | replica bench, tt |
-| replica period and edges in 32 clk cycles | 11.4 ns, 281 edges | at least 165 | replica bench, tt |
-| replica loop delay | 1.37 ns | 0.45 ns planned | replica bench, tt |
-| osc high and low time | 5.84 and 5.53 ns | at least 3 ns | replica bench, tt |
-| level shifter delay up and down, worst of vdd 3.6 V with vddd 1.08 V | 0.82 and 0.32 ns | | interface bench, tt |
-| output offset, 30 samples, 3σ | -61 and +66 mV | 15 mV | offset bench, tt, not met |
-| largest npn13G2 VCE | 1.446 V (slow_cold and slow, -40 °C) | 1.5 V | vce bench, every corner at -40 and 125 °C |
-| splitter loop phase margins, worst over the input sweep: product and virtual ground, input level | 53.2°, 71.5° | 45° | loop bench, every corner |
-| PTAT start-up | 0.34 µs | 5 µs | startup bench, every corner at -40 and 125 °C |
-| calibration at tt: code, cycles, roll-off 7 to 70 MHz | 26, 232, -2.93 dB | best code 26 (forced sweep), 256, -3.5 to -2.5 dB | system bench, tt |
-| calibration at slow_cold: code, roll-off; fc | 39, -3.16 dB; 67.8 MHz | 66.5 to 73.5 MHz | system bench, slow_cold |
+| chain gain, 1 MHz, code 28 | -0.95 dB tt, -19.8 slow, -2.0 fast, -0.90 slow_cold; -17.0 at ff, 3.6 V, 125 °C | 0 ± 1 dB (designed), a row of our own | chain bench, CI and `signoff sim` (ff at 125 °C) |
+| fc at code 28 | 72.1 MHz tt, 56.5 slow, 91.8 fast, 59.3 slow_cold | set by calibration | chain bench, `signoff sim` |
+| section f0 ratios to the first order, A and B; Q of A and B | 1.2613, 1.7998; 0.680, 1.316 | 1.2627, 1.7979; 0.680, 1.314 | chain bench, tt, `signoff sim` |
+| output pole | 233 MHz | part of the response | chain bench, tt, `signoff sim` |
+| output noise, 1 to 140 MHz; shares of splitter, first order, biquad A, biquad B, expander | 633 µVrms; 44.1, 7.6, 22.4, 21.4, 4.0% | 220 µVrms | chain bench, tt, `signoff sim` (sum of the individual sources) |
+| supply current at idle: splitter, first order, biquad A, biquad B, expander; ptat, dac, bias and disabled replica | 0.229, 0.122, 0.243, 0.243, 0.236; 0.730 mA | 2.7 mA in all | chain bench, tt, `signoff sim` |
+| modulation index at 140 mVpp out, 20 and 70 MHz; weak side's minimum over I_q | 1.59, 2.05; 0.145, 0.037 (a constant product would give 0.288, 0.231) | | chain bench, tt, `signoff sim` |
+| each half's lowest state current at 70 MHz, 140 mVpp out | 0.115 of its idle value (tt); below 1e-13 at slow_cold, where the halves clip | above zero | chain bench, `signoff sim` |
+| THD at 20 MHz, 100 and 140 mVpp out, mismatch samples at tt | THD_MM_TEXT | 1% | thd bench, CI |
+| replica threshold, period and edges at code 28 | 5.68·V_T, 11.4 ns, 281 edges | at least 165 edges | replica bench, tt, `signoff sim` |
+| replica loop delay; osc high and low time | 1.35 ns; 5.85 and 5.53 ns | 0.3 ns planned; at least 3 ns | replica bench, tt, `signoff sim` |
+| replica with ptat, dac and bias, running at code 28 | 0.81 mA | 0.45 mA with the interface | replica bench, tt, `signoff sim` |
+| level shifter delay up and down, worst of vdd 3.6 V with vddd 1.08 V | 0.82 and 0.32 ns | | interface bench, tt, earlier landing |
+| output offset, 30 samples, 3σ | OFFSET_TEXT | 15 mV | offset bench, CI, not met |
+| largest npn13G2 VCE | VCE_TEXT | 1.5 V | vce bench, CI, every corner at -40 and 125 °C |
+| splitter loop phase margins, worst over the input sweep: virtual ground and product, input level | 53.2°, 71.5° | 45° | loop bench, CI and `signoff sim`, every corner |
+| PTAT start-up | STARTUP_TEXT | 5 µs | startup bench, CI, every corner at -40 and 125 °C |
+| calibration at tt: code, cycles, roll-off 7 to 70 MHz | SYSTEM_TT_TEXT | best code (forced sweep) within 1 LSB, 256, -3.5 to -2.5 dB | system bench, CI |
+| calibration at slow_cold: code, roll-off; fc | SYSTEM_SC_TEXT | 66.5 to 73.5 MHz | system bench, CI |
+| vdd current while the search runs, tt (analog only, no logic) | IDD_TEXT | 2.7 mA with the logic | system bench, CI |
 | cal_ctrl: cycles to cal_done; testbench cases | 232; 47 cases, 0 failures | 256 | `make logic`, Icarus, outside signoff |
 | cal_ctrl: unknown outputs after reset | 0 | 0 | `make logic` reset test |
 
-CI wall time and bench CPU times: `.ci/run` took 3722 s of wall time on a clean
-clone with an empty HOME (8 cores), of which the spec check took 3683 s and the
-planted fault 29 s, so CI misses its 30-minute aim. The system bench is the
-longest bench: 61 minutes of CPU at tt, 52 at slow and 58 at slow_cold, of which
-the whole-IP transient took 50, 43 and 47 (the same CI run); at fast it stops
-after about half an hour. Each vce run (whole IP, 2.3 µs) takes about 6 minutes
-of CPU, each loop corner about 2 minutes, and each offset sample a few seconds
-at tt and up to a minute at -40 °C. The replica bench takes about 8 to 15
-minutes of CPU per corner for its three codes.
+The drafts of this landing (a translinear splitter, an HBT current-mode
+replica, a tail-loop lift of the integrator and expander) are in `drafts/` with
+their figures; none meets its targets at every corner yet, and the design notes
+give the causes.
+
+CI_CPU_TEXT
 
 ## Running it
 
