@@ -39,7 +39,7 @@ block, the weak side of the splitter and each half's lowest state current under
 a 140 mVpp tone, and the range of VCE. The thd bench runs the 20 MHz tones in
 10 fixed-seed mismatch samples. Every figure is on the schematic (no block is
 drawn yet). The source column names the bench and the run: CI means the
-`.ci/run` of this landing (CI_RUN_TEXT), `signoff sim` a run of one bench while
+`.ci/run` of this landing (green, SIGNOFF OPEN, 5 of 24 rows met), `signoff sim` a run of one bench while
 designing.
 
 | Figure | Value | Limit | Source and run |
@@ -50,20 +50,20 @@ designing.
 | output pole | 233 MHz | part of the response | chain bench, tt, `signoff sim` |
 | output noise, 1 to 140 MHz; shares of splitter, first order, biquad A, biquad B, expander | 633 µVrms; 44.1, 7.6, 22.4, 21.4, 4.0% | 220 µVrms | chain bench, tt, `signoff sim` (sum of the individual sources) |
 | supply current at idle: splitter, first order, biquad A, biquad B, expander; ptat, dac, bias and disabled replica | 0.229, 0.122, 0.243, 0.243, 0.236; 0.730 mA | 2.7 mA in all | chain bench, tt, `signoff sim` |
-| modulation index at 140 mVpp out, 20 and 70 MHz; weak side's minimum over I_q | 1.59, 2.05; 0.145, 0.037 (a constant product would give 0.288, 0.231) | | chain bench, tt, `signoff sim` |
-| each half's lowest state current at 70 MHz, 140 mVpp out | 0.115 of its idle value (tt); below 1e-13 at slow_cold, where the halves clip | above zero | chain bench, `signoff sim` |
-| THD at 20 MHz, 100 and 140 mVpp out, mismatch samples at tt | THD_MM_TEXT | 1% | thd bench, CI |
+| modulation index at 140 mVpp out, 20 and 70 MHz; weak side's minimum over I_q | 0.74, 1.00; 0.445, 0.271 (a constant product would give 0.504, 0.416) | | chain bench, tt, `signoff sim` |
+| each half's lowest state current at 70 MHz, 140 mVpp out | 0.36 of its idle value at tt, 0.29 at slow_cold | above zero | chain bench, `signoff sim` |
+| THD at 20 MHz, 100 and 140 mVpp out, mismatch samples at tt | 0.54 to 2.68% and 0.82 to 3.80% (7 of 10 samples found an operating point); 0.30 and 0.58% without mismatch | 1% | thd bench, CI |
 | replica threshold, period and edges at code 28 | 5.68·V_T, 11.4 ns, 281 edges | at least 165 edges | replica bench, tt, `signoff sim` |
 | replica loop delay; osc high and low time | 1.35 ns; 5.85 and 5.53 ns | 0.3 ns planned; at least 3 ns | replica bench, tt, `signoff sim` |
 | replica with ptat, dac and bias, running at code 28 | 0.81 mA | 0.45 mA with the interface | replica bench, tt, `signoff sim` |
 | level shifter delay up and down, worst of vdd 3.6 V with vddd 1.08 V | 0.82 and 0.32 ns | | interface bench, tt, earlier landing |
-| output offset, 30 samples, 3σ | OFFSET_TEXT | 15 mV | offset bench, CI, not met |
-| largest npn13G2 VCE | VCE_TEXT | 1.5 V | vce bench, CI, every corner at -40 and 125 °C |
+| output offset, 30 samples, 3σ | -63 to +54 mV at tt (23 of 30 samples found an operating point) | 15 mV | offset bench, CI, not met |
+| largest npn13G2 VCE | 1.446 V (slow and slow_cold, -40 °C) | 1.5 V | vce bench, CI, every corner at -40 and 125 °C |
 | splitter loop phase margins, worst over the input sweep: virtual ground and product, input level | 53.2°, 71.5° | 45° | loop bench, CI and `signoff sim`, every corner |
-| PTAT start-up | STARTUP_TEXT | 5 µs | startup bench, CI, every corner at -40 and 125 °C |
-| calibration at tt: code, cycles, roll-off 7 to 70 MHz | SYSTEM_TT_TEXT | best code (forced sweep) within 1 LSB, 256, -3.5 to -2.5 dB | system bench, CI |
-| calibration at slow_cold: code, roll-off; fc | SYSTEM_SC_TEXT | 66.5 to 73.5 MHz | system bench, CI |
-| vdd current while the search runs, tt (analog only, no logic) | IDD_TEXT | 2.7 mA with the logic | system bench, CI |
+| PTAT start-up | 0.34 µs | 5 µs | startup bench, CI, every corner at -40 and 125 °C |
+| calibration at tt: code, cycles, roll-off 7 to 70 MHz | 26, 232, -2.93 dB (best code 26; fc 70.19 MHz, gd 1.34%) | best code (forced sweep) within 1 LSB, 256, -3.5 to -2.5 dB | system bench, CI |
+| calibration at slow_cold: code, roll-off; fc | 39, -3.16 dB; 67.8 MHz | 66.5 to 73.5 MHz | system bench, CI |
+| vdd current while the search runs, tt (analog only, no logic) | 1.96 mA | 2.7 mA with the logic | system bench, CI |
 | cal_ctrl: cycles to cal_done; testbench cases | 232; 47 cases, 0 failures | 256 | `make logic`, Icarus, outside signoff |
 | cal_ctrl: unknown outputs after reset | 0 | 0 | `make logic` reset test |
 
@@ -72,7 +72,14 @@ replica, a tail-loop lift of the integrator and expander) are in `drafts/` with
 their figures; none meets its targets at every corner yet, and the design notes
 give the causes.
 
-CI_CPU_TEXT
+CI wall time and CPU: `.ci/run` took 5822 s of wall time on a clean clone with
+an empty HOME (8 cores, shared with other simulations for most of the run) and
+488 minutes of CPU, so it misses both the 30-minute aim and the 200-minute CPU
+budget (the same run). The benches' CPU: system 206 minutes for tt, slow and
+slow_cold (72, 64 and 70; at tt the whole-IP transient took 61 minutes, 156 s
+per simulated µs, and the forced sweep 8.6 minutes, 91 s per simulated µs of
+oscillation), offset 144, loop 19, thd 16, chain 7 and startup 3; the vce bench
+does not print its CPU. At fast the whole-IP transient stops.
 
 ## Running it
 
