@@ -284,3 +284,67 @@ CML swing into thin-oxide switch gates
   its first flip. The draft drives the PMOS pair from an hv NMOS pair with a
   0.55 V swing and keeps the switch gates regenerative with cross-coupled
   thin-oxide NMOS.
+
+Product stack on the virtual ground has no room at slow_cold
+  Both translinear drafts stand the reference stack of the product on the
+  virtual ground, so its top sits at P0 + 2·VBE. With P0 at 1.2 to 1.3 V and
+  VBE near 0.81 V at slow_cold, that is 2.8 to 2.9 V under a 3.0 V supply,
+  which leaves no room for a degenerated source. The static draft
+  (``drafts/splitter_static.spice``) refers the loop to the sense junction's
+  base instead: the loop runs from vcommon down through the copy junction and
+  a replica of the sense junction, then up through two diodes to the source's
+  base. Its lowest node sits at P0 - VBE (0.44 V at tt) and its highest at
+  P0 + VBE. The product then follows the sense junction's current, so the
+  virtual ground loop must hold that current, not the ground's voltage.
+
+Weak-side pole in the static split
+  In the static draft the copy of the sink current drives the loop's weak
+  node, as in the second draft. A single copy junction, run 16 times denser
+  than the sink by a second follower group from the same node, carries four
+  times the sink current (46 µA idle, about 10 µA at the weak peak), and its
+  collector current also feeds the output log junctions, so no second copy is
+  needed. Without a compensation capacitor the virtual-ground loop crossed
+  unity near 1.1 GHz with 34° at idle and 0.6° at 52 mV of input (loop deck,
+  tt). An 8 µm cap_cmim on each k node gives, worst over a sweep to 78 mV,
+  53.5° at tt, 58.5° at slow, 47.6° at fast and 48.1° at slow_cold, always on
+  the half whose sink is weak, with the unity gain between 290 MHz and
+  1.25 GHz. Taken to 95 mV, the peak current of a 140 mVpp output with the
+  scratch expander, the worst reads 49.5° at tt but 43.1° at fast and 43.5° at
+  slow_cold (slow not run), so the weak side still misses 45° there. The
+  common-mode loop reads 72° to 75°. The corner runs used
+  headers built like the one that ``signoff sim`` writes.
+
+Translinear node lag from the sink's drain capacitance
+  With six degenerated line sinks on the low node (the replica junction's
+  emitter) that node lagged the copy node by 4.7° at 70 MHz (0.19 ns), and the
+  product of the junction currents moved by 0.80 to 1.23 over a 70 MHz tone
+  (m = 2.6, tt). A single hv NMOS sink on vbn brings it to 0.90 to 1.07 at
+  70 MHz and 0.967 to 1.035 at 20 MHz (m = 2.01). The sink carries no
+  degeneration, because the node sits only 0.44 V up.
+
+Output log path of the static split
+  The outputs are the inverted log of the copy current, taken on four
+  junctions under vcas, so each side's output sits at vcas - 2·VBE (1.08 V at
+  tt). The product of the two output currents read from the output logs still
+  moves by 0.89 to 1.04 at 20 MHz although the junctions' own product holds
+  within 3.5%, and the difference of the output currents carries 2.5% of third
+  harmonic against 0.5% in the input current (tt, splitter with the first
+  order section as load). Raising the output followers' sinks from 20 to 40 µA
+  changed nothing, so the error is in the log node or in the copy's static
+  accuracy. Not fixed.
+
+Chain THD with the static split and the scratch expander
+  With ``drafts/expander_static.spice`` (the first draft's expander with its
+  level junctions cut to two units, the density of the splitter's log
+  junctions) the thd bench read 6.36% at 100 mVpp and 9.98% at 140 mVpp,
+  all odd harmonics (HD3 6.3% and 9.8%), run by hand at tt. The splitter alone
+  gives 2.5% at the same swing, so most of it comes after the splitter. The
+  expander's tail loop is the next suspect, since a tail that does not hold
+  its reference current at 20 MHz turns the exponential pair into a
+  compressing differential pair. Not fixed.
+
+Chain bench tones at twice 140 mVpp
+  ``benches/chain.py`` passes 2·TONE_PEAK_OUT/gain as the peak of the
+  differential input, so its 20 and 70 MHz tones come out at 280 mVpp and its
+  m, weak-side and state figures belong to that swing. With the static
+  draft it read m = 4.51 at 20 MHz, where a 140 mVpp tone gives 2.01.
