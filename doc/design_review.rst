@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before design work by reading and hand calculation, and
-each finding below changed it. Later readings added R15 to R37. The table
+each finding below changed it. Later readings added R15 to R38. The table
 names the test or run that covers each finding and where it stands. A test
 that is not built, or a figure that is missed, stands in ``signoff/pending``.
 The figures quoted are from ``signoff sim`` at tt unless a corner is named.
@@ -290,3 +290,9 @@ The figures quoted are from ``signoff sim`` at tt unless a corner is named.
      - 30 minutes per corner, calibration path near 35 s/µs.
      - system bench CPU per corner and per simulated µs. Pending
        review-R32.
+   * - R38
+     - The documents left out the calibration failure at fast and when
+       cold, the input common mode and where the 1 pF output load sits.
+     - medium
+     - README and ``signoff/pending`` state them.
+     - no run; fc and function stay pending.

@@ -6,6 +6,11 @@ built by instantaneous companding: an rppd resistor turns the differential input
 into a current, a constant-product splitter and npn13G2 junctions compress it into
 log-domain voltages, five log-domain integrators on one bias current I_o filter
 them, and an exponential expander with rppd loads gives back the output voltage.
+The input common mode is 1.2 V. The splitter's log npn13G2 see it as their
+collector-emitter voltage, so it must stay below the specification's 1.5 V.
+The output load is a 2 kΩ rppd resistor between outp and outn and 1 pF from
+each output to ground. The output pole is part of the response, and the
+calibration does not see it, so a larger load lowers fc.
 The cutoff follows I_o/(V_T·C). At every start-up the logic `cal_ctrl` sets I_o
 through a 6-bit DAC by counting the edges of a replica relaxation oscillator on
 the same capacitor type against a 20 MHz reference.
@@ -33,7 +38,10 @@ in 232 cycles with a roll-off of -2.93 dB from 7 to 70 MHz, inside
 function_tt's -3.5 to -2.5 dB. At fast its whole-IP transient stops with a time
 step too small at a flip of the replica's comparator (see the design notes),
 and at slow the chain's gain has collapsed, so the other system rows stand in
-`signoff/pending`. The chain bench runs the signal path at code 28 with each
+`signoff/pending`. The calibration fails at fast and at -40 °C with typical
+transistors. The replica runs fast against the chain when cold, so the search
+ends too low (at fast, at its lowest code with cal_error), and fc falls below
+its band. The chain bench runs the signal path at code 28 with each
 block on its own supply ammeter and prints the section fit, the noise of each
 block, the weak side of the splitter and each half's lowest state current under
 a 140 mVpp tone, and the range of VCE. The thd bench runs the 20 MHz tones in
